@@ -1,0 +1,56 @@
+# tafslope build and test
+
+SIGNOFF  ?= signoff
+CONFIG   := signoff/tafslope.toml
+BUILD    := build
+RTL      := rtl/tafslope_ctrl.sv rtl/tafslope_cosim.sv
+COSIM    := $(BUILD)/rtl/tafslope_cosim.so
+TYPICAL  := tt_1v80_27c
+
+.PHONY: all rtl test unit-test signoff demo extremes dark-mismatch drivers-sequence clean
+
+all: rtl
+
+rtl: $(COSIM)
+
+# Build the control logic for d_cosim. vlnggen names its library after the
+# first .v file, and with SystemVerilog sources it writes a bare ".so".
+$(COSIM): $(RTL)
+	rm -rf $(BUILD)/rtl && mkdir -p $(BUILD)/rtl
+	cd $(BUILD)/rtl && ngspice vlnggen -- --top-module tafslope_cosim \
+		$(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	test -f $(BUILD)/rtl/.so || (cat $(BUILD)/rtl/vlnggen.log; exit 1)
+	mv $(BUILD)/rtl/.so $@
+
+unit-test:
+	tclsh tests/test_code_error.tcl
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+test: unit-test signoff
+
+demo: rtl
+	$(SIGNOFF) sim $(CONFIG) convert16 --corner $(TYPICAL) > $(BUILD)/demo.log 2>&1 || (cat $(BUILD)/demo.log; exit 1)
+	tclsh scripts/demo.tcl $(BUILD)/signoff/tafslope.sim.convert16/spec/convert16/$(TYPICAL)/run.log
+
+# Runs outside CI; each writes its summary to doc/records, failures too
+RECORDS := doc/records
+CORNERS := tt_1v80_27c ss_1v62_m20c ff_1v98_85c
+
+extremes: rtl
+	mkdir -p $(RECORDS)
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) extremes --corner $$corner || true; \
+	done 2>&1 | tee $(RECORDS)/extremes.txt
+
+dark-mismatch: rtl
+	mkdir -p $(RECORDS)
+	$(SIGNOFF) sim $(CONFIG) extremes --corner $(TYPICAL) --samples 10 2>&1 | tee $(RECORDS)/dark-mismatch.txt || true
+
+drivers-sequence:
+	mkdir -p $(RECORDS)
+	$(SIGNOFF) sim $(CONFIG) drivers 2>&1 | tee $(RECORDS)/drivers-sequence.txt || true
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,60 @@
+* tafslope_core: matched capacitors, reference unit and input pair
+.subckt tafslope_core VDDA VSS c1 c2 vbp vbpc gu1 gu2 gud icopy gc1 gcd rst1 rst2 vbf f1 f2
+
+* C1 and C2, four 0.75 pF units each
+XC1a c1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+XC1b c1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+XC1c c1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+XC1d c1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+XC2a c2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+XC2b c2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+XC2c c2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+XC2d c2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+* wire load estimate
+Cwire1 c1 VSS 20f
+* wire load estimate
+Cwire2 c2 VSS 20f
+
+* reset switches
+* W/L 8 keeps Ron near 0.5 kohm at ss, 1.62 V, -20 C; L 0.5 cuts hot leakage
+XMR1 c1 rst1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR2 c2 rst2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* reference unit, four segments of 0.125 uA
+* long and narrow for low gm/I and a light vbp line
+XMU1 unit vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.8 l=8 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMU2 unit vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.8 l=8 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMU3 unit vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.8 l=8 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMU4 unit vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.8 l=8 ad=0.232 as=0.232 pd=2.18 ps=2.18
+
+* fixed cascode
+* low Vt leaves headroom for the steering cascode at 1.62 V and 0.78 V on a capacitor
+XMC steer vbpc unit VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* unit steering cascodes
+* 8 um2 keeps the unit current the same on every path, W/L 8 keeps them saturated
+XMS1 c1 gu1 steer VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS2 c2 gu2 steer VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSD VSS gud steer VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* copy steering cascodes
+* same device as the unit steering, saturated up to the 2 uA full-scale copy
+XMK1 c1 gc1 icopy VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMKD VSS gcd icopy VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* off dummy that gives C2 the drain load of the copy cascode on C1
+XMK2 c2 VDDA icopy VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* source followers to the comparator, common-centroid quad
+* Each capacitor sees only its own follower's gate. With the bulk on the source
+* that gate charge depends on this capacitor's voltage alone, so it cannot
+* change with the role of the capacitor or the level of its twin.
+XMF1a VSS c1 f1 f1 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF2a VSS c2 f2 f2 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF2b VSS c2 f2 f2 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF1b VSS c1 f1 f1 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* follower current sources, 0.5 uA each from the comparator's vbf
+XMB1 f1 vbf VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 f2 vbf VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends tafslope_core

@@ -1,0 +1,124 @@
+Design notes
+============
+
+These are the failures met while the first transistor-level cut was built, each
+with its cause and the fix that went in. Figures name the bench and the corner
+that showed them, all on the schematic.
+
+Reference unit and core
+-----------------------
+
+Steering cascodes out of headroom
+   The kit's ``pfet_01v8`` needs a Vsg of about 1.07 V at 0.5 uA (1.15 V at
+   ss, -20 C), so standard-Vt steering cascodes would have needed ``vcas_u``
+   near 0 V at ss. The fixed, steering and copy cascodes are ``pfet_01v8_lvt``,
+   and the unit itself stays standard-Vt.
+
+Long narrow PMOS without a model
+   ``pfet_01v8`` with w = 1 and l of 6 or more stops at ss with "Pclm is not
+   positive". Long devices use w = 0.8.
+
+Fixed cascode margin
+   The first sizing left 48 mV of saturation margin on the fixed cascode at
+   ss. The ``vcas_u`` diode became W 3, L 4 and the steering cascodes W 8, L 1,
+   which leaves at least 110 mV at ss with a capacitor at 0.78 V.
+
+Leaky dummy on C2
+   The dummy that gives C2 the drain load of the copy cascode on C1 had its
+   source at VDDA, and at ff, 85 C it leaked 9 nA, enough for a 1.9 % path
+   spread. Its source moved to ``icopy``, which holds it off.
+
+Role-dependent capacitance of the comparator input pair
+   With the comparator's PMOS pair on the capacitors (tail common to both
+   sides), the tail follows the lower input, so the charge that a capacitor
+   node carries depends on its twin's voltage. The unit bench gave
+   ``role_cap_ff`` = -52.8 fF at tt (budget 3 fF), a residue gain near 2.011,
+   and a held capacitor pulled up by 1.5 % of its twin's ramp. Low-Vt or
+   smaller pairs still gave 6 to 26 fF. Each capacitor now drives only the gate
+   of its own low-Vt PMOS source follower with the bulk on its source, and the
+   comparator works on the follower outputs. The unit bench then gave
+   ``role_cap_ff`` = -0.28 fF and ``hold_pull_pct`` = 0.0003 at tt.
+
+Comparator and drivers
+----------------------
+
+Input pair out of range
+   A ``pfet_01v8`` W 5, L 2 pair needs a Vsg of 1.06 V at tt and 1.15 V at ss,
+   so at 0.8 V input its tail would need 1.95 V. At ss the 0.75 V level never
+   tripped. This, with the role-dependent capacitance above, led to the source
+   followers.
+
+Power-down leakage of short PMOS
+   An L = 0.15 pfet leaks about 57 nA per um of width at ff, 85 C, and the
+   comparator's output inverter alone drew 57 nA. The inverter went to L = 1,
+   and every pfet in the drivers to L = 0.35 or longer.
+
+Latch b set inside the trip-a reset
+   The enable "A and not osA" glitched at the rising edge of A, because osA
+   lags A (seen when the comparator already reads tripped at the MSB ramp).
+   The enable is now taken from the RC-delayed copy of A.
+
+Parity flip-flop failed to toggle at ff
+   The slave's keeper fought the master's feedback driver while the two
+   phases of b overlapped. The flip-flop now has a separate forward buffer and
+   weak long-channel keepers.
+
+B glitched and the parity toggled twice
+   The self-hold of latch b raced the clear of latch a, one gate each. Latch a
+   is now cleared from the buffered copy of b, two gates after b.
+
+Charge sharing in the latch-b stack at ss
+   Whether latch b set depended on the solver settings. The enable is formed in
+   its own gate and placed at the bottom of the stack.
+
+Slow mirror in the folded comparator
+   The first folded cascode on the followers had delays of 150 to 190 ns and a
+   3 to 8 ns spread over trip levels, because its W 2, L 8 mirror put 270 fF on
+   a low-current node. A small mirror (W 0.5, L 8) and a small second-stage
+   gate fixed it.
+
+Level-dependent falling delay
+   Without a clamp the first-stage output rose to the cascode's drain, the
+   cascode left saturation and its recovery depended on the level, giving a
+   7 to 8 ns falling spread. A PMOS clamp on that node, gated by the bias,
+   fixed it. A tail equal to the folding current emptied a drain node after
+   long overdrive, so the tail is now 13/16 of the folding current.
+
+Crowbar current in the comparator's second stage
+   An inverter on the first-stage output drew 0.73 uA at ff with the output
+   high. It became an NMOS common-source stage with a 0.22 uA PMOS load.
+
+Offset and noise above their budgets
+   The comparator alone has about 2 mV of offset sigma, but the core's
+   followers add about 6.5 mV (their current sources enter at 1.23 times their
+   Vt mismatch, and the lvt segments run at gm/Id of about 8), for 6 to 7.6 mV
+   in four recorded attempts against about 6 mV. The input noise from 10 kHz
+   to 10 MHz is 0.57 mV at tt, 0.42 mV of it from the followers, against
+   0.3 mV. Wider follower segments deeper in weak inversion and longer current
+   sources are the next step; both are listed in ``signoff/pending``.
+
+Integration
+-----------
+
+Wrong stage sequence with long time steps
+   With a 100 ns step limit the whole converter ran three times faster, but at
+   some trips latch b set without latch a: one implicit step spanned the
+   comparator crossing, the 30 ns reset one-shot and the latch-b enable, and
+   the solver settled on the wrong state. With the default reltol of 1e-3 the
+   MSB trip also moved by 11 to 19 ns (up to 1.2 LSB) against a 0.5 ns-step
+   run. The converter benches now run with a 10 ns step limit and reltol
+   1e-4, which kept every trip within 1 ns of a 5 ns-step run.
+
+Convert16 too slow for CI as one run
+   Sixteen conversions take about 800 us of transient, over 15 minutes in one
+   ngspice run at that accuracy. The convert16 and convert8 benches now split
+   their levels into pairs, one ngspice run each from power-up, run in
+   parallel by ``benches/converter.tcl``.
+
+Dark code spread over corners
+   The pedestal is the unit into C1 for an RC one-shot of 134 ns at ff and
+   226 ns at ss, 8 to 17 LSB. A dark input coded 2 at tt, 6 at ss and below 0
+   at ff with K = 13. K = 15 brings tt to 0 and keeps the lowest convert8 level
+   off the clamp at ff, but a dark input still codes 4 at ss. A pedestal made
+   by a small MIM capacitor stepped onto C1, with its twin on C2, would hold
+   the spread to about 1 LSB. It is listed in ``signoff/pending``.

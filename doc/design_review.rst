@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and arithmetic
+only, and again after the first block simulations. The table keeps each
+finding that held: the failing case, its severity, what was done, and the test
+or run that covers it. Rows whose cover belongs to a part that is not built yet
+point at the entry in ``signoff/pending`` that keeps them open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 28 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - blocking
+     - Two large reference units put 6.5 pF on one gate line that a 0.5 uA
+       diode pulls back after PD, so a conversion 5 us after wake codes 20 to
+       55 % high.
+     - One small unit does every ramp; voltage to time runs twice (on the
+       twin, then on the first capacitor after its reset). The unit's gate
+       line is well under 1 pF.
+     - ``wake`` row (``wake.code_shift_lsb``, every corner) and its
+       ``unit_settle_us``; ``unit`` bench ``wake_settle_us``
+   * - 2
+     - serious
+     - Residue gain from two matched units carries half their mismatch, about
+       0.1 % sigma, and the length needed is outside the kit's PMOS bins.
+     - Same change as 1: the gain is 1 + C_Y/C_X.
+     - ``residue_gain_12`` and ``residue_gain_21`` rows, 20 samples at every
+       corner
+   * - 3
+     - blocking
+     - A unit's output node moved between capacitors carries its charge along,
+       and the comparator's gate capacitance differs between roles: gain 1.987.
+     - Steering at the cascode sources, so each capacitor always carries the
+       same drains. The comparator pair, which also made the capacitance
+       depend on the role (52 fF in the ``unit`` bench), was replaced by one
+       source follower per capacitor.
+     - residue rows; ``unit`` bench ``role_cap_ff`` and ``hold_pull_pct``;
+       extracted core pending (``layout``)
+   * - 4
+     - blocking
+     - A bias sink on the C1 node starts each sample in triode, so C1 ends
+       high and convert16 is off by -6.6 LSB after the fit.
+     - The matched sink removes the bias at ``icopy``, the source of the
+       copy's steering cascodes, near VDDA - 0.4 V.
+     - ``code_error_typical`` and ``code_error_corners`` rows; ``copy`` bench
+   * - 5
+     - serious
+     - At x = 0 both comparator inputs sit at 0 V when the MSB ramp is armed,
+       so no edge may arrive; above x = 4.5 no trip is sure.
+     - Trip latches are taken on level, and the MSB ramp times out at the
+       fifth edge with code 255.
+     - ``wake`` bench ``overrange_code`` (x = 6, every corner); ``make
+       extremes`` on transistors at every corner, recorded; logic bench pending
+       (``logic-bench``)
+   * - 6
+     - serious
+     - Constant delays shift every code, and codes 0 to 2 never occur.
+     - The logic subtracts a fixed constant K so that a dark input codes 0.
+     - ``missing_codes`` row on the model, pending (``model``)
+   * - 7
+     - serious
+     - A common-source regulator on a current-source load gives two poles near
+       0.5 MHz and 4 to 11 degrees of margin; compensating it costs 6 to 8 pF
+       that wakes too slowly.
+     - Degenerated low-gain regulator, so the photodiode node is the dominant
+       pole.
+     - ``conveyor_phase_margin`` row at zero and full-scale input; ``wake``
+       bench ``m1_gate_settle_us``
+   * - 8
+     - blocking
+     - In power-down IREF kept flowing and IREF-fed branches drew 0.5 to 1 uA.
+     - Series switches open the IREF pin and every IREF-fed branch; the bench
+       feeds IREF from a source referred to VDDA.
+     - ``powerdown_current`` row
+   * - 9
+     - serious
+     - A PMOS pair on an NMOS mirror load leaves saturation below about 0.25 V
+       input, costing 6 ns of delay against a 3 ns budget.
+     - The comparator works on follower outputs, 0.5 V or more above the
+       capacitors, with a first stage that holds its input pair saturated.
+     - ``comparator`` bench ``td_spread_ns`` at 0, 0.1, 0.3 and 0.75 V;
+       convert16
+   * - 10
+     - serious
+     - A planted fault on convert16 doubles the longest run and CI reaches 35
+       minutes.
+     - convert16 stays under 10 minutes; the planted fault aims at the
+       ``conveyor`` bench.
+     - CI time, recorded in the README
+   * - 11
+     - minor
+     - The specification states the sixteen-level figure on the schematic,
+       while benches run the extracted core once it is drawn.
+     - The datasheet will give both.
+     - pending (``layout``)
+   * - 12
+     - minor
+     - The logic in d_cosim draws no current, so the active power leaves it out.
+     - The power figure is named as transistor-level; the flow's estimate of
+       the logic will stand beside it.
+     - ``active_power`` row; flow pending (``flow``)
+   * - 13
+     - blocking
+     - At the stage boundary the comparator already reads the level that sets
+       the next latches; if the logic re-arms before the parity flips, C2 is
+       reset while it holds the residue.
+     - The stage state (parity, latches, one-shots) lives in the drivers and
+       is taken on level; latch b is enabled only after the trip-a reset, and
+       trip b clears latch a and toggles the parity after latch b has set.
+     - convert16 and convert8 rows; ``drivers`` bench ``seq_errors`` at every
+       corner (``make drivers-sequence``, recorded); logic bench pending
+   * - 14
+     - serious
+     - With a comparator offset of -12 mV the comparator reads tripped for
+       every x below 0.047, so codes 0 to 2 never occur.
+     - A pedestal of about 25 mV on C1 before the MSB ramp, K raised to match.
+     - ``make dark-mismatch`` on transistors, recorded; model pending
+   * - 15
+     - serious
+     - Incomplete reset, the comparator delay slope and the unit current
+       changing with its cascode were missing from the gain budget.
+     - D at least 10 time constants at slow, a fixed cascode under the unit and
+       steering cascodes of 8 um2.
+     - residue rows; ``residue`` bench ``reset_residue_mv``, ``iu_c1_ua``,
+       ``iu_c2_ua``; ``unit`` bench ``iu_spread_pct``; ``comparator`` bench
+       delay change over 0.1 to 0.3 V
+   * - 16
+     - minor
+     - Three comparator decisions a stage give 0.19 LSB rms of noise.
+     - Budget corrected.
+     - ``comparator`` bench ``vnoise_uv``
+   * - 17
+     - serious
+     - Nothing returned the stage state to its start after an aborted
+       conversion or an overrange, so a conversion after PD in mid-conversion
+       could start with the parity inverted and the offset adding.
+     - The logic holds ``init`` high while idle and at every START; ``init``
+       and PD force the parity, both latches and the MSB state in the drivers.
+     - ``wake`` bench: PD raised inside a conversion (``code_shift_lsb``) and a
+       conversion after an overrange (``overrange_shift_lsb``), every corner
+   * - 18
+     - serious
+     - Test levels 0.5 T apart give the later stages the same residue at every
+       level, so the endpoint fit hides their errors.
+     - convert16 uses 8.5 + 15k LSB and convert8 5.5 + 35k LSB.
+     - ``code_error_typical`` and ``code_error_corners`` rows
+   * - 19
+     - serious
+     - The power-down figure left out the drivers, which leak on VDDD.
+     - ``idd_na`` is the VDDA current (IREF included) plus the VDDD current.
+     - ``powerdown_current`` row

@@ -1,0 +1,116 @@
+# tafslope
+
+tafslope is an 8-bit current-mode time-domain successive-approximation ADC, built as a hard macro for the photodiode channel of a wearable heart-rate and SpO2 chip on SKY130 at 1.8 V. It wakes from power-down, converts a photocurrent of 0 to 4 times a 0.5 uA reference current, and sleeps again. One LSB is Iref/64, 7.8 nA.
+
+The conversion is time-domain residue doubling. A 1 MHz clock is counted dual-slope style for the two MSBs. Each of the six further bits turns the residue time into a voltage on one capacitor and back into time on its matched twin, then back again on the first, so the residue time doubles with a gain of 1 + C_Y/C_X and one reference unit does every ramp. The residue sign alternates between stages and the control logic corrects it, and an extra clock period in every time-to-voltage step (the 1+epsilon cycle) keeps small residues off zero.
+
+This is a first transistor-level cut. Every block is hand-written SPICE on the sky130A PDK, the control logic is SystemVerilog co-simulated in ngspice through Verilator and d_cosim, and the whole converter converts on transistors. The model, the logic testbench and flow, and the drawn core are not built yet; `signoff/pending` lists them.
+
+## Block diagram
+
+```
+             VDDA  IREF                          VDDD  CLK RST_N START PD
+              |     |                              |    |    |     |    |
+        +-----+-----+--------------------------+   |  +-+----+-----+----+--+
+        |  tafslope_bias -> tafslope_refmirror  |   |  |    tafslope_ctrl   |
+        |      |                 | vbp vbpc     |   |  | (SystemVerilog in  |
+ PDIN --+- tafslope_conveyor     | vcas_u       |   |  |  d_cosim)          |
+        |      | icopy           v              |   |  +--+-----------+-----+
+        |  +---v------------------------------+ |   |     | init samp |CODE[7:0]
+        |  | tafslope_core                     | |   |     | msb arm   |DONE
+        |  |  C1, C2 (4 x 0.75 pF MIM each)    | |   |     | clrb  ^trip
+        |  |  reset switches, reference unit   |<+---+-----v-----+----+
+        |  |  steering cascodes, followers     | |   | tafslope_drivers |
+        |  +-------------+--------------------+ |   | stage state,     |
+        |          f1 f2 |                    ^   |   | one-shots, gate  |
+        |  tafslope_comparator --- cmp ------------+-->| drivers          |
+        +------------------------------------------+   +------------------+
+```
+
+| Cell | Contents |
+|---|---|
+| `tafslope_core` | C1 and C2, their reset switches, the PMOS reference unit (four segments) with its fixed cascode and steering cascodes to C1, C2 and the dump, the copy's steering cascodes, and one low-Vt PMOS source follower per capacitor |
+| `tafslope_conveyor` | Regulated-cascode input on PDIN with a low-gain regulator, 0.5 uA floor bias, output copy with the bias removed at the copy node, power-down clamp |
+| `tafslope_refmirror` | IREF diode behind a power-down switch, the unit's master, cascode and steering biases |
+| `tafslope_comparator` | Continuous-time comparator on the follower outputs, with an inverter output |
+| `tafslope_bias` | Beta-multiplier reference on res_high_po with start-up and power-down |
+| `tafslope_drivers` | Stage state (parity, trip latches), reset and pedestal one-shots, steering gate drivers, PD buffering |
+| `tafslope` | Top level: the blocks and the co-simulated control logic |
+| `tafslope_ctrl` | Synchronous control at 1 MHz: START and PD synchronisers, edge counters, trip synchroniser, MSB time-out, signed code accumulator with the constant K |
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need `signoff`, the project's sign-off command, on the PATH, with ngspice 45 (with d_cosim and `vlnggen`), Verilator, the sky130A PDK in `$PDK_ROOT`, tclsh with tcllib, make and g++. `.ci/run` installs the Debian packages among these. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is listed in `signoff/pending`.
+
+Two commands do everything on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make demo` | Builds the control logic and converts the sixteen convert16 levels on transistors at the typical corner, then prints the input, the ideal code and the code |
+| `make test` | Runs the tests of the project's own measurement code and then `signoff run signoff/tafslope.toml`, every check and bench at every corner |
+
+Longer runs outside CI write their summaries to `doc/records`, failures included:
+
+| Command | Run |
+|---|---|
+| `make extremes` | Dark and x = 6 inputs on transistors at every corner |
+| `make dark-mismatch` | Dark input on transistors at typical, ten mismatch samples |
+| `make drivers-sequence` | The drivers' stage-sequence bench at every corner |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA | supply | Analog supply, 1.62 to 1.98 V |
+| VDDD | supply | Logic and driver supply, same range |
+| VSS | ground | Common ground |
+| PDIN | analog in | Photodiode cathode (anode at VSS), held near 0.45 V |
+| IREF | analog in | Reference current, 0.5 uA into the pin, drawn on the chip from the analog supply |
+| CLK | in | 1 MHz clock |
+| RST_N | in | Asynchronous reset of the logic, active low |
+| PD | in | Power-down, active high, asynchronous |
+| START | in | Starts a conversion when high at a rising clock edge; held high, conversions follow one another |
+| CODE[7:0] | out | Result, held until the next START |
+| DONE | out | High when CODE is valid |
+
+A conversion takes at most 47 clock cycles after START is synchronised. An input above about 4.1 Iref codes 255.
+
+## Code
+
+The logic counts n0, the clock edges of the MSB ramp before its trip, and c1 to c6, the edges of each residue stage, and forms
+
+    code = 64(n0 + 1) - 32(c1 - 1) + 16(c2 - 1) - 8(c3 - 1) + 4(c4 - 1) - 2(c5 - 1) + (c6 - 1) - 1 - K
+
+clamped to 0 to 255, with K = 15.
+
+## Verification
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| convert16 | Whole converter, logic in d_cosim, 16 levels at 64x = 8.5 + 15k, typical, as eight parallel ngspice runs | `code_error_lsb` |
+| convert8 | Whole converter, 8 levels at 64x = 5.5 + 35k, every corner | `code_error_lsb` |
+| residue | Core with refmirror, comparator, drivers and bias; two time-to-voltage lengths each way | `gain_12`, `gain_21`, reset residue at trip a, unit current on each path, capacitor ratio |
+| power | Whole converter, back-to-back conversions at mid-scale | `active_uw` |
+| powerdown | Whole converter with PD high, dark | `idd_na` (VDDA with IREF, plus VDDD), each supply beside it |
+| wake | PD raised inside a conversion and released mid-clock, START 5 us later, against a steady conversion; also an overrange and the conversion after it | `code_shift_lsb`, `overrange_code`, `overrange_shift_lsb`, `unit_settle_us`, `m1_gate_settle_us` |
+| conveyor | Loop broken at M1's gate, zero and full-scale photocurrent | `phase_margin_deg` |
+| startup | Bias from PD release and from a 10 us supply ramp | `settle_us` |
+| unit, comparator, drivers, copy, extremes | Block benches, run while designing | see each deck |
+
+The photodiode is a bench model (current source with 5 pF and 1 Gohm), the clock and inputs come through resistors with 1 ns edges, and IREF comes from a source referred to VDDA.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `analog/` | One SPICE subcircuit per block and the top level |
+| `rtl/` | The control logic and its d_cosim wrapper |
+| `benches/` | ngspice benches and the parallel converter bench |
+| `scripts/` | The endpoint-fit code error and the demo printout (Tcl) |
+| `tests/` | Tests of the code error, with their cases |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design review, design notes and records of runs outside CI |
