@@ -35,8 +35,8 @@ xinput3 mirror gate PDIN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as
 xinput4 mirror gate PDIN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 xinput5 mirror gate PDIN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 
-* drive M1 through its gate lead
-* The lead is about 10 kohm and gives the testbench two nets to inject at when it breaks the loop.
+* drive M1 through a gate resistor
+* The resistor is about 10 kohm and gives the testbench two nets to inject at when it breaks the loop.
 xlead regulator gate VSS sky130_fd_pr__res_high_po_0p35 l=10 $ 30 squares, pole near 1 GHz
 
 * sense the photodiode node
@@ -73,7 +73,7 @@ xcopy copy mirror copy_source VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 a
 xcopy_cascode icopy feed copy VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the diode cascode
 
 * remove the bias at the copy node
-* The last unit is weakened by 20 nA so that a dark input keeps a positive
+* The last unit is weakened by 25 nA so that a dark input keeps a positive
 * offset under mismatch and the copy node never empties.
 xremove_top1 icopy ibias remove_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xremove_top2 icopy ibias remove_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit

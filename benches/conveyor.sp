@@ -48,8 +48,8 @@ save v(xconveyor.regulator) v(xconveyor.gate)
 
 * inject at each end in turn, at no light and at full scale
 * With a the regulator output and b the gate, the two runs give the transfer
-* matrix [va1 va2; vb1 vb2]. Nothing but the lead drives the gate, which fixes
-* the lead's conductance, and the loop gain at the gate is then
+* matrix [va1 va2; vb1 vb2]. Nothing but the gate resistor drives the gate, which fixes
+* its conductance, and the loop gain at the gate is then
 * vb1 (vb1 - va2) / (va1 vb2 - vb1^2). A current source across a series
 * resistor is the Norton form of a series voltage injection, so this is
 * Middlebrook's double injection without cutting the net.

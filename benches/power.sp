@@ -22,5 +22,5 @@ cpd_in pd 0 20f
 .meas tran second_done_us when v(done)={vdd/2} rise=2 from=60u
 .meas tran vdda_ua param='-idda*1e6'
 .meas tran vddd_ua param='-iddd*1e6'
-.meas tran active_uw param='{vdd}*(-idda - iddd - iph_dc)*1e6'
+.meas tran active_uw param='vdd*(-idda - iddd - iph_dc)*1e6'
 .end

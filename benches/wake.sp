@@ -66,17 +66,18 @@ echo steady_code = $&steady_code
 echo code_shift_lsb = $&code_shift_lsb
 echo overrange_shift_lsb = $&overrange_shift_lsb
 
-* settling after the release at 110 us: last time outside a band around the
-* value at 160 us; 40 uV on vbp is 0.1 % of the unit current in weak inversion
-let window = (time gt 110u) * (time lt 160u)
-meas tran vbp_end find v(xdut.vbp) at=160u
+* settling after the release at 110 us, up to the wake START: last time outside
+* a band around the idle value at 164 us, between the wake and steady
+* conversions; 40 uV on vbp is 0.1 % of the unit current in weak inversion
+let window = (time gt 110u) * (time lt 115.2u)
+meas tran vbp_end find v(xdut.vbp) at=164u
 let outside = window * (abs(v(xdut.vbp) - vbp_end) gt 40u)
 let unit_settle_us = (vecmax(outside * time) - 110u) * 1e6
 if unit_settle_us lt 0
   let unit_settle_us = 0
 end
 echo unit_settle_us = $&unit_settle_us
-meas tran gate_end find v(xdut.xconveyor.gate) at=160u
+meas tran gate_end find v(xdut.xconveyor.gate) at=164u
 let outside = window * (abs(v(xdut.xconveyor.gate) - gate_end) gt 1m)
 let m1_gate_settle_us = (vecmax(outside * time) - 110u) * 1e6
 if m1_gate_settle_us lt 0

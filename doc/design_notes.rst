@@ -97,6 +97,60 @@ Offset and noise above their budgets
    0.3 mV. Wider follower segments deeper in weak inversion and longer current
    sources are the next step; both are listed in ``signoff/pending``.
 
+Conveyor and bias
+-----------------
+
+Mirror without headroom
+   A ``pfet_01v8`` diode needs 1.1 to 1.3 V of Vsg at these currents, which
+   left M1 no headroom at ss. The conveyor's mirror devices are low-Vt.
+
+Regulator starved at ss
+   The regulator's feed was mirrored from the branch that sets ``vcas_c``,
+   which clamps at ss, and the loop gain fell to 0.1 to 0.9. The feed has its
+   own diode branch.
+
+Oscillation with no light
+   The bias-removal cascode was gated from the regulator output, so when the
+   copy node collapsed with no light its charge kicked the loop into
+   oscillation. The sinks are now self-cascoded with no tie to the loop.
+
+Copy output impedance
+   The copy node swings about 0.2 V with the log of the current, which gave
+   1 to 5 % copy error. The copy is a cascoded mirror biased from the feed
+   diode, with a replica of the steering cascode under the diode's cascode so
+   the diode's drain follows the copy node.
+
+Slow wake of the conveyor
+   Three nodes took 4 to 12 us to settle after PD: the feed gate line with large
+   cascode gates, 2.3 pF of input diode on the bias line, and the ``vcas_c``
+   decoupling at ff. Smaller cascodes, a 0.2 uA level branch and a smaller
+   low-Vt decoupling capacitor brought the copy to 3.5 to 3.6 us with no light.
+
+Dead zone with no light
+   A zero or negative copy offset empties the copy node and clamps dark inputs.
+   One removal unit is weakened (L = 12.5), giving +17 to +40 nA of offset.
+
+Leaky copy in power-down
+   A large low-Vt copy device leaked 12 nA at ff through the core's dump
+   cascode. Standard-Vt switches in the sources of the diode and the copy fix
+   it.
+
+Decoupling capacitor collapsed at ff
+   A ``pfet_01v8`` gate capacitor loses its capacitance once ``vcas_c`` is near
+   1 V. It is a low-Vt device now.
+
+Two operating points of the beta multiplier
+   The operating point found the zero-current state at ff, 1.62 V. The conveyor
+   bench gives ``.nodeset`` on the bias nodes; the start-up circuit handles the
+   transient cases.
+
+Copy linearity under mismatch
+   The copy error is 0.014 % of full scale nominally but 0.13 to 0.49 % in three
+   mismatch samples at tt, because the low-Vt mirror pair runs in moderate
+   inversion, so a Vt mismatch gives a ratio error that changes with current.
+   Doubling the mirror area did not fix it, and weak inversion leaves no
+   headroom at ff. It is listed in ``signoff/pending``.
+
 Integration
 -----------
 
@@ -118,7 +172,29 @@ Convert16 too slow for CI as one run
 Dark code spread over corners
    The pedestal is the unit into C1 for an RC one-shot of 134 ns at ff and
    226 ns at ss, 8 to 17 LSB. A dark input coded 2 at tt, 6 at ss and below 0
-   at ff with K = 13. K = 15 brings tt to 0 and keeps the lowest convert8 level
-   off the clamp at ff, but a dark input still codes 4 at ss. A pedestal made
-   by a small MIM capacitor stepped onto C1, with its twin on C2, would hold
-   the spread to about 1 LSB. It is listed in ``signoff/pending``.
+   at ff with K = 13. A pedestal made by a small MIM capacitor stepped onto
+   C1, with its twin on C2, would hold the spread to about 1 LSB. It is listed
+   in ``signoff/pending``.
+
+Gain of the unit against IREF over corners
+   The first CI run gave a code gain of +1.9 % at ss and -2.6 % at ff in
+   convert8, and the top level clipped at 255 at ss (code error 4.0 LSB). The
+   unit bench showed the unit at 0.979, 1.005 and 1.026 times IREF at ss, tt
+   and ff: the refmirror's NMOS mirror output sits at ``vbp``, 0.2 V below its
+   diode at ss and 0.55 V above it at ff. Lengthening the NMOS mirror from 4 to
+   16 um brought the unit to 0.987 and 1.010 times IREF at ss and ff. K went
+   from 15 to 18 to centre the remaining offset and gain spread between the
+   bottom and top convert8 levels. A cascoded NMOS mirror is the proper fix,
+   once the unit's master leaves it headroom at ss.
+
+Residue gain far outside its limit under mismatch
+   The residue bench measures each gain from two time-to-voltage lengths,
+   about 1.2 and 1.7 us. Nominally it gave 2.0048 and 1.9804, but moving a
+   step of the first sequence by 0.3 us moved a trip of the second sequence by
+   10 ns, and under mismatch one sample at tt had a trip 200 ns early. In the
+   first CI run 19 of the 60 gain_12 values and 13 of the 60 gain_21 values
+   fell inside 2 +-0.3 %, and two ff samples gave negative gains, which means
+   a wrong stage sequence. The cause is not found yet. The slow recovery of
+   ``vcas_u`` after each steering turn-on (about 76 fC into 3.3 pF) and the
+   comparator's recovery after long overdrive are the first suspects. Both
+   residue rows stay in ``signoff/pending`` with these figures.

@@ -91,8 +91,8 @@ point at the entry in ``signoff/pending`` that keeps them open.
      - serious
      - A planted fault on convert16 doubles the longest run and CI reaches 35
        minutes.
-     - convert16 stays under 10 minutes; the planted fault aims at the
-       ``conveyor`` bench.
+     - convert16 runs its levels as parallel ngspice runs; the planted fault
+       aims at the ``startup`` bench.
      - CI time, recorded in the README
    * - 11
      - minor

@@ -1,10 +1,10 @@
 // tafslope conversion control
 
-// K brings a dark input to code 0 at the typical corner. The RC pedestal one-shot
-// puts the dark code at 4 at ss and below 0 at ff, and a larger K would clamp
-// the lowest convert8 level at ff.
+// K centres the code range over the corners: the RC pedestal one-shot and the
+// unit's gain against IREF move the offset by about 5 LSB between ss and ff,
+// and the convert8 levels leave 5.5 LSB at the bottom and 4.5 LSB at the top.
 module tafslope_ctrl #(
-    parameter int K = 15
+    parameter int K = 18
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -85,7 +85,7 @@ The logic counts n0, the clock edges of the MSB ramp before its trip, and c1 to 
 
     code = 64(n0 + 1) - 32(c1 - 1) + 16(c2 - 1) - 8(c3 - 1) + 4(c4 - 1) - 2(c5 - 1) + (c6 - 1) - 1 - K
 
-clamped to 0 to 255, with K = 15.
+clamped to 0 to 255, with K = 18.
 
 ## Verification
 
