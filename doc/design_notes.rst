@@ -192,9 +192,9 @@ Residue gain far outside its limit under mismatch
    about 1.2 and 1.7 us. Nominally it gave 2.0048 and 1.9804, but moving a
    step of the first sequence by 0.3 us moved a trip of the second sequence by
    10 ns, and under mismatch one sample at tt had a trip 200 ns early. In the
-   first CI run 19 of the 60 gain_12 values and 13 of the 60 gain_21 values
-   fell inside 2 +-0.3 %, and two ff samples gave negative gains, which means
-   a wrong stage sequence. The cause is not found yet. The slow recovery of
+   CI run of this cut the medians were 2.000, but only 22 of the 60 gain_12
+   values and 11 of the 60 gain_21 values fell inside 2 +-0.3 %, and some ff
+   samples gave gains of 4.9 or below 0, which means a wrong stage sequence. The cause is not found yet. The slow recovery of
    ``vcas_u`` after each steering turn-on (about 76 fC into 3.3 pF) and the
    comparator's recovery after long overdrive are the first suspects. Both
    residue rows stay in ``signoff/pending`` with these figures.

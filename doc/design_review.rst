@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic
-only, and again after the first block simulations. The table keeps each
-finding that held: the failing case, its severity, what was done, and the test
+The plan was reviewed twice by reading and arithmetic before any circuit was
+drawn (rows 1 to 16, then rows 17 to 19), and row 20 was found by simulating
+the first blocks. The table keeps each finding that held: the failing case, its severity, what was done, and the test
 or run that covers it. Rows whose cover belongs to a part that is not built yet
 point at the entry in ``signoff/pending`` that keeps them open.
 
@@ -57,7 +57,8 @@ point at the entry in ``signoff/pending`` that keeps them open.
      - Trip latches are taken on level, and the MSB ramp times out at the
        fifth edge with code 255.
      - ``wake`` bench ``overrange_code`` (x = 6, every corner); ``make
-       extremes`` on transistors at every corner, recorded; logic bench pending
+       extremes`` on transistors at every corner (run on an earlier cut: 255
+       at x = 6 at every corner; rerun pending, ``records``); logic bench pending
        (``logic-bench``)
    * - 6
      - serious
@@ -114,14 +115,16 @@ point at the entry in ``signoff/pending`` that keeps them open.
      - The stage state (parity, latches, one-shots) lives in the drivers and
        is taken on level; latch b is enabled only after the trip-a reset, and
        trip b clears latch a and toggles the parity after latch b has set.
-     - convert16 and convert8 rows; ``drivers`` bench ``seq_errors`` at every
-       corner (``make drivers-sequence``, recorded); logic bench pending
+     - convert16 and convert8 rows; ``drivers`` bench ``seq_errors`` = 0 at every
+       corner (``make drivers-sequence``; record pending, ``records``); logic
+       bench pending
    * - 14
      - serious
      - With a comparator offset of -12 mV the comparator reads tripped for
        every x below 0.047, so codes 0 to 2 never occur.
      - A pedestal of about 25 mV on C1 before the MSB ramp, K raised to match.
-     - ``make dark-mismatch`` on transistors, recorded; model pending
+     - ``make dark-mismatch`` on transistors (not run yet, ``records``); model
+       pending
    * - 15
      - serious
      - Incomplete reset, the comparator delay slope and the unit current
@@ -156,3 +159,14 @@ point at the entry in ``signoff/pending`` that keeps them open.
      - The power-down figure left out the drivers, which leak on VDDD.
      - ``idd_na`` is the VDDA current (IREF included) plus the VDDD current.
      - ``powerdown_current`` row
+   * - 20
+     - blocking
+     - Found by simulation of the first blocks: a PMOS input pair on the
+       capacitors needs a Vsg of 1.06 V at tt and 1.15 V at ss, so its tail
+       would sit above VDDA at 0.8 V input, and the 0.75 V level never
+       tripped at ss.
+     - Source followers on the capacitors, with the comparator's low-Vt NMOS
+       pair on their outputs (0.5 to 1.4 V over the corners).
+     - ``comparator`` bench at 0, 0.1, 0.3 and 0.75 V (0.6 V at ss), every
+       corner; convert8 at every corner
+

@@ -40,7 +40,38 @@ This is a first transistor-level cut. Every block is hand-written SPICE on the s
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/tafslope.toml` in CI on this cut (`make test`), on the schematic netlists of all six blocks at the corners named; no block is drawn yet, so no figure is from an extracted layout. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C).
+
+| Figure | Limit | Result | Bench and corners | Netlist |
+|---|---|---|---|---|
+| Code error after an endpoint fit, 16 levels | at most 1 LSB | 0.00 LSB | convert16, tt | schematic |
+| Code error after an endpoint fit, 8 levels | at most 2 LSB | 0.00 (tt), 0.57 (ss), 0.57 (ff) LSB | convert8, every corner | schematic (the limit is stated on the extracted core) |
+| Residue gain, C1 to C2 | 2 +-0.3 % | missed: median 2.000, 1.652 to 4.855, 22 of 60 samples inside | residue, 20 samples at every corner | schematic |
+| Residue gain, C2 to C1 | 2 +-0.3 % | missed: median 2.000, -2.266 to 2.288, 11 of 60 samples inside | residue, 20 samples at every corner | schematic |
+| Active power at 1 MHz, photocurrent excluded | at most 60 uW (stretch 30 uW) | 21.6 uW (VDDA 12.57 uA, VDDD 0.41 uA, mid-scale) | power, tt | schematic; the logic is in d_cosim and draws nothing |
+| Power-down current, VDDA with IREF plus VDDD | at most 50 nA | 5.1 nA (VDDA 4.27 nA, VDDD 0.88 nA, IREF pin 0.009 nA) | powerdown, ff | schematic (the limit is stated with the core extracted) |
+| Code shift 5 us after PD released mid-clock | at most 1 LSB | 0 LSB at every corner | wake, every corner | schematic |
+| Code after x = 6, and shift of the next conversion | 255, and at most 1 LSB | 255 and 0 LSB at every corner | wake, every corner | schematic |
+| Unit current within 0.1 % after PD release | 3 us (plan) | 2.72 (tt), 3.95 (ss), 2.88 (ff) us | wake, every corner | schematic |
+| Conveyor phase margin, zero and full-scale input | at least 45 deg | 102.3 deg worst (ss, zero input) | conveyor, every corner | schematic |
+| Bias start-up, PD release and supply ramp | at most 5 us | 0.66 us worst (ss) | startup, every corner | schematic |
+| DNL, INL, missing codes, longest conversion | model rows | not built | model | |
+| Model against transistors | at most 1 LSB | not built | convert16 | |
+| Logic bench, reset test, cycles, flow | logic rows | not built | logic, flow | |
+
+The last CI run of this cut took 29 minutes on 8 cores. The convert16 and convert8 benches split their levels into pairs, one ngspice run each, because sixteen conversions in one run at the accuracy the trips need take over 15 minutes; convert16's runs shared the cores with every other bench and finished after about 25 minutes of wall time.
+
+Figures from block benches run while designing (`signoff sim`, schematic, not part of CI):
+
+| Figure | Result | Bench |
+|---|---|---|
+| Unit current on each steering path, spread | 0.002 % at tt | unit |
+| Role-dependent capacitance of C1 or C2 | -0.28 fF at tt (budget 3 fF) | unit |
+| Comparator delay spread over trip levels 0 to 0.75 V | 0.51 / 0.57 / 0.79 ns rising at tt / ss / ff | comparator |
+| Comparator offset sigma, followers included | 6 to 7.6 mV (budget about 6 mV) | comparator, mismatch samples |
+| Comparator input noise, 10 kHz to 10 MHz | 0.57 mV rms at tt (budget 0.3 mV), an estimate from .noise | comparator_noise |
+| Copy error after an endpoint fit | 0.014 / 0.009 / 0.033 % of full scale at tt / ss / ff | copy |
+| Reset one-shot D and pedestal | 30 / 41 / 21 ns and 170 / 227 / 134 ns at tt / ss / ff | drivers |
 
 ## Getting started
 
