@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed twice by reading and arithmetic before any circuit was
 drawn (rows 1 to 16, then rows 17 to 19), and row 20 was found by simulating
-the first blocks. The table keeps each finding that held: the failing case, its severity, what was done, and the test
-or run that covers it. Rows whose cover belongs to a part that is not built yet
-point at the entry in ``signoff/pending`` that keeps them open.
+the first blocks. The table keeps each finding that held: the failing case,
+its severity, what was done, and the test or run that covers it. Rows whose
+cover belongs to a part that is not built yet point at the entry in
+``signoff/pending`` that keeps them open.
 
 .. list-table::
    :header-rows: 1
