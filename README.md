@@ -59,7 +59,7 @@ Every figure below comes from `signoff run signoff/tafslope.toml` in CI on this 
 | Model against transistors | at most 1 LSB | not built | convert16 | |
 | Logic bench, reset test, cycles, flow | logic rows | not built | logic, flow | |
 
-The last CI run of this cut took 29 minutes on 8 cores. The convert16 and convert8 benches split their levels into pairs, one ngspice run each, because sixteen conversions in one run at the accuracy the trips need take over 15 minutes; convert16's runs shared the cores with every other bench and finished after about 25 minutes of wall time.
+CI runs of this cut took 29 minutes on 8 cores, and 32 minutes with `make demo` running beside them. The convert16 and convert8 benches split their levels into pairs, one ngspice run each, because sixteen conversions in one run at the accuracy the trips need take over 15 minutes; convert16's runs shared the cores with every other bench and finished after about 25 minutes of wall time.
 
 Figures from block benches run while designing (`signoff sim`, schematic, not part of CI):
 
