@@ -198,3 +198,24 @@ Residue gain far outside its limit under mismatch
    ``vcas_u`` after each steering turn-on (about 76 fC into 3.3 pF) and the
    comparator's recovery after long overdrive are the first suspects. Both
    residue rows stay in ``signoff/pending`` with these figures.
+
+Benches
+-------
+
+Active power never measured in the first CI run
+   ``.meas ... param='{vdd}*(...)'`` failed in ngspice, so the power row had no
+   value. The expression now names ``vdd`` without braces; the next run gave
+   21.6 uW at tt.
+
+Unit settling read during conversions
+   The wake bench first took the last time ``vbp`` left a 40 uV band between
+   the PD release and 160 us, a window that held the wake conversion itself,
+   so the steering kicks gave about 40 us at every corner. The window now ends
+   at the wake START (5.2 us after the release) and the reference value is the
+   idle level between two conversions; the run gave 2.72, 3.95 and 2.88 us at
+   tt, ss and ff. The figure cannot read above 5.2 us by construction.
+
+Demo stopped by the model row
+   ``signoff sim ... convert16`` exits non-zero while the model_agreement row
+   has no model, which stopped ``make demo`` before it printed the codes. The
+   demo now ignores that exit and fails only if the bench's log lacks a code.
