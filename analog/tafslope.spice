@@ -17,10 +17,10 @@ acode_out [dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone]
 xbias VDDA VSS ib_conv ib_comp ib_ref pda pdab tafslope_bias
 xrefmirror VDDA VSS IREF vbp vbpc vcas_u ib_ref pda pdab tafslope_refmirror
 xconveyor VDDA VSS PDIN icopy vcas_c ib_conv pda pdab tafslope_conveyor
-xcomparator VDDA VSS f1 f2 vbf cmp ib_comp pda pdab tafslope_comparator
+xcomparator VDDA VSS d1 d2 tail vbf cmp ib_comp pda pdab tafslope_comparator
 xdrivers VDDD VDDA VSS PD init samp msb arm clrb cmp vcas_u vcas_c gu1 gu2 gud gc1 gcd rst1 rst2 trip pda pdab
 + tafslope_drivers
-xcore VDDA VSS c1 c2 vbp vbpc gu1 gu2 gud icopy gc1 gcd rst1 rst2 vbf f1 f2 tafslope_core
+xcore VDDA VSS c1 c2 vbp vbpc gu1 gu2 gud icopy gc1 gcd rst1 rst2 vbf f1 f2 d1 d2 tail tafslope_core
 
 * wire load estimates between the blocks
 cw_cmp cmp VSS 10f

@@ -1,6 +1,6 @@
-* tafslope_comparator: folded-cascode comparator on the follower outputs
+* tafslope_comparator: folded-cascode comparator behind the core's input pair
 
-.subckt tafslope_comparator VDDA VSS f1 f2 vbf out ibias pd pdb
+.subckt tafslope_comparator VDDA VSS d1 d2 tail vbf out ibias pd pdb
 
 * mirror ibias into the nmos bias
 XPB ibias ibias VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=8, low gm/Id for the folding sources
@@ -17,12 +17,6 @@ XPF vbf vbf VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 XT1 tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=4 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 13/16 of XNB, the tail stays 20% under the folding current
 XT2 tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=4 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ matches XT1
 XT3 tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=4 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ matches XT1
-
-* compare f1 and f2, two segments a side
-XM1a d1 f1 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ low Vt and W/L 96 a side for the 0.47 V low end
-XM2a d2 f2 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 um2 a side for offset, L=0.5 for a light follower load
-XM2b d2 f2 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XM2a
-XM1b d1 f1 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XM1a
 
 * source the folding current
 * Each side sources more than the whole tail, so neither drain node empties when the pair is fully
@@ -55,15 +49,17 @@ XON out o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * power down, out held low
 XQB ibias pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L=0.5, its leakage would shift the bias
 XQF vbf pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ turns off the core's followers
-XQN vbn pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch
-XQO o1 pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch
+XQN vbn pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L=0.5 against leakage
+XQO o1 pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L=0.5 against leakage
 XQ2 o2 pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ XAL is off in power-down
 
-* wire loads from the core
+* wire loads to the core's input pair
 * wire load estimate
-Cwf1 f1 VSS 20f
+Cwd1 d1 VSS 20f
 * wire load estimate
-Cwf2 f2 VSS 20f
+Cwd2 d2 VSS 20f
+* wire load estimate
+Cwtail tail VSS 20f
 * wire load estimate
 Cwvbf vbf VSS 20f
 

@@ -62,29 +62,28 @@ xfeed3 regulator feed VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 a
 * mirror the input current, cascoded like the copy
 * A replica of the steering cascode under the diode cascode holds its drain near
 * the copy node, so both mirror devices see the same drain voltage.
-xdiode_switch diode_source pd VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 10 mV at 2.5 uA
+xdiode_switch diode_source pd VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 10 mV at 2.5 uA, L=0.5 against leakage
 xdiode diode mirror diode_source VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Vsg 0.45 V at ff leaves room for both cascodes
 xdiode_cascode diode_level feed diode VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 16, weak inversion
 xdiode_steer mirror vcas_c diode_level VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ steering cascode scaled by 1.25 for the bias
 
 * copy it to the core
-xcopy_switch copy_source pd VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode switch
-xcopy copy mirror copy_source VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches the diode
-xcopy_cascode icopy feed copy VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the diode cascode
+xcopy_switch copy_source pd VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches the diode switch
+xcopy copy mirror copy_source VDDA sky130_fd_pr__pfet_01v8_lvt w=9.375 l=8 ad=2.72 as=2.72 pd=19.33 ps=19.33 $ 15/16 of the diode, so 4 Iref codes below 255
+xcopy_cascode icopy feed copy VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ the diode cascode scaled like the copy
 
 * remove the bias at the copy node
-* The last unit is weakened by 25 nA so that a dark input keeps a positive
-* offset under mismatch and the copy node never empties.
+* The core's pedestal segment feeds this node too, so it never empties with no light.
 xremove_top1 icopy ibias remove_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xremove_top2 icopy ibias remove_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xremove_top3 icopy ibias remove_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xremove_top4 icopy ibias remove_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xremove_top5 icopy ibias remove_tap5 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xremove_top5 icopy ibias remove_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xremove_bottom1 remove_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 xremove_bottom2 remove_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 xremove_bottom3 remove_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 xremove_bottom4 remove_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xremove_bottom5 remove_tap5 ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=12.5 gives 0.075 uA
+xremove_bottom5 remove_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 
 * set the copy cascode level
 xlevel1 level level_gate VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ W/L 0.05 puts the copy node 0.5 to 0.7 V under VDDA
@@ -101,19 +100,19 @@ xlevel_bottom2 level_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1
 xlevel_decouple VDDA vcas_c VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=9 l=9 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ about 0.7 pF, low Vt keeps it inverted at ff
 
 * link the level diodes, opened in power-down
-xlink_n level_gate pdb level VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-xlink_p level_gate pd level VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+xlink_n level_gate pdb level VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 against leakage
+xlink_p level_gate pd level VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 against leakage
 
 * clamp in power-down
 * The photodiode node goes to VSS so that the photocurrent flows to ground and
 * not from VDDA. vcas_c goes low as well, so the level diodes start far below
 * their working point and recharge the decoupling at once on wake.
 xclamp PDIN pd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA at a few mV
-xoff_regulator regulator pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-xoff_bias ibias pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-xoff_level vcas_c pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-xoff_mirror mirror pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-xoff_level_gate level_gate pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-xoff_feed feed pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+xoff_regulator regulator pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 against leakage
+xoff_bias ibias pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 against leakage
+xoff_level vcas_c pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 against leakage
+xoff_mirror mirror pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 against leakage
+xoff_level_gate level_gate pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 against leakage
+xoff_feed feed pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 against leakage
 
 .ends tafslope_conveyor

@@ -1,5 +1,5 @@
 * tafslope_core: matched capacitors, reference unit and input pair
-.subckt tafslope_core VDDA VSS c1 c2 vbp vbpc gu1 gu2 gud icopy gc1 gcd rst1 rst2 vbf f1 f2
+.subckt tafslope_core VDDA VSS c1 c2 vbp vbpc gu1 gu2 gud icopy gc1 gcd rst1 rst2 vbf f1 f2 d1 d2 tail
 
 * C1 and C2, four 0.75 pF units each
 XC1a c1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
@@ -44,6 +44,12 @@ XMKD VSS gcd icopy VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=1
 * off dummy that gives C2 the drain load of the copy cascode on C1
 XMK2 c2 VDDA icopy VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* pedestal, one more unit segment into the copy node
+* It rides on the copy into C1 for the one-clock sample, so it adds
+* Iref/4 for T, 16 LSB, set by a device ratio and the clock alone.
+XMP ped vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.8 l=8 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMPC icopy vbpc ped VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the fixed cascode scaled to one segment
+
 * source followers to the comparator, common-centroid quad
 * Each capacitor sees only its own follower's gate. With the bulk on the source
 * that gate charge depends on this capacitor's voltage alone, so it cannot
@@ -56,5 +62,11 @@ XMF1b VSS c1 f1 f1 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 * follower current sources, 0.5 uA each from the comparator's vbf
 XMB1 f1 vbf VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2 f2 vbf VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* comparator input pair on the follower outputs, common-centroid quad
+XM1a d1 f1 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ low Vt and W/L 96 a side for the 0.47 V low end
+XM2a d2 f2 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 um2 a side for offset, L=0.5 for a light follower load
+XM2b d2 f2 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XM2a
+XM1b d1 f1 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XM1a
 
 .ends tafslope_core

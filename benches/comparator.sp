@@ -2,20 +2,24 @@
 
 .include ../analog/tafslope_comparator.spice
 
-* source followers and their current sources, as in the core
-.subckt followers VDDA VSS c1 c2 vbf f1 f2
+* source followers, their current sources and the input pair, as in the core
+.subckt followers VDDA VSS c1 c2 vbf d1 d2 tail
 XMF1a VSS c1 f1 f1 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF2a VSS c2 f2 f2 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF2b VSS c2 f2 f2 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF1b VSS c1 f1 f1 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB1 f1 vbf VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2 f2 vbf VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1a d1 f1 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM2a d2 f2 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM2b d2 f2 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1b d1 f1 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends followers
 
 * comparator with its followers, the bias sink and the drivers' cmp input as load
 .subckt comparator_case VDD c1 c2 out pd pdb bias=0.5u
-Xfollow VDD 0 c1 c2 vbf f1 f2 followers
-Xdut VDD 0 f1 f2 vbf out ibias pd pdb tafslope_comparator
+Xfollow VDD 0 c1 c2 vbf d1 d2 tail followers
+Xdut VDD 0 d1 d2 tail vbf out ibias pd pdb tafslope_comparator
 Ibias ibias 0 {bias}
 XLP outb out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN outb out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

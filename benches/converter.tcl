@@ -14,6 +14,7 @@ set group_size 2
 set parallel [expr {[info exists env(TAFSLOPE_JOBS)] ? $env(TAFSLOPE_JOBS) : 4}]
 set t0 12e-6
 set period 50e-6
+set max_step [expr {[info exists env(TAFSLOPE_MAX_STEP)] ? $env(TAFSLOPE_MAX_STEP) : 10e-9}]
 
 proc fail {message} {
     puts stderr "converter: $message"
@@ -87,6 +88,7 @@ for {set start 0} {$start < $count} {incr start $group_size} {
     puts $deck ".param t0=$t0 period=$period levels=[llength $levels] first=[lindex $levels 0] step=$step"
     puts $deck ".csparam t0={t0}\n.csparam period={period}\n.csparam vdd={vdd}\n.csparam levels={levels}"
     puts $deck ".csparam first={first}\n.csparam step={step}\n.csparam tstop={t0+levels*period}"
+    puts $deck ".csparam max_step=$max_step"
     puts $deck "cpd pdin 0 5p\nrpd pdin 0 1g"
     puts $deck $pwl
     puts $deck "vstart start_src 0 pulse(0 {vdd} {t0+0.2u} 1n 1n 1u {period})"

@@ -2,7 +2,7 @@
 
 .control
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done)
-tran 5n $&tstop 0 10n
+tran 5n $&tstop 0 $&max_step
 let k = 0
 while k < levels
   let at = t0 + (k + 1)*period - 0.5u

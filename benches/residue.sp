@@ -41,10 +41,10 @@ cclrb clrb 0 20f
 xbias vdda 0 ib_conv ib_comp ib_ref pda pdab tafslope_bias
 xconv_load ib_conv ib_conv 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrefmirror vdda 0 iref vbp vbpc vcas_u ib_ref pda pdab tafslope_refmirror
-xcomparator vdda 0 f1 f2 vbf cmp ib_comp pda pdab tafslope_comparator
+xcomparator vdda 0 d1 d2 tail vbf cmp ib_comp pda pdab tafslope_comparator
 xdrivers vddd vdda 0 pd init samp msb arm clrb cmp vcas_u vcas_c gu1 gu2 gud gc1 gcd rst1 rst2 trip pda pdab
 + tafslope_drivers
-xcore vdda 0 c1 c2 vbp vbpc gu1 gu2 gud icopy gc1 gcd rst1 rst2 vbf f1 f2 tafslope_core
+xcore vdda 0 c1 c2 vbp vbpc gu1 gu2 gud icopy gc1 gcd rst1 rst2 vbf f1 f2 d1 d2 tail tafslope_core
 rvcas_c vdda vcas_c 1meg
 xvcas_c vcas_c vcas_c 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ctrip trip 0 10f

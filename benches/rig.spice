@@ -1,8 +1,9 @@
 * tafslope converter rig: supplies, clock, reset, reference and the macro
 
 * KLU solves these 400-node transients about a quarter faster than SPARSE.
-* reltol 1e-4 holds the MSB trip within 1 ns of a 0.5 ns-step run; 1e-3 was 11 ns off
-.options klu reltol=1e-4
+* reltol 1e-4 holds the MSB trip within 1 ns of a 0.5 ns-step run; 1e-3 was 11 ns off.
+* Gear, because trapezoidal integration rings on a current into a capacitor held in reset.
+.options klu method=gear reltol=1e-4
 
 .include ../analog/tafslope_core.spice
 .include ../analog/tafslope_conveyor.spice

@@ -64,15 +64,15 @@ Vclamp2_on clamp2_on 0 PWL(0 0 23.3u 0 23.301u 1 25.3u 1 25.301u 0)
 Vclamp2 c2 clamp2 0
 Bclamp2 clamp2 0 I = V(clamp2_on)*(V(clamp2) - 0.35)/10
 
-* follower bias as the comparator sets it, and the comparator's input load; the
+* follower bias as the comparator sets it, and the input pair held at its level; the
 * followers start after the dump current is read, since they also return to VSS
 Ibf vbf 0 PWL(0 0 10u 0 10.001u 0.5u)
 XBF vbf vbf vaux vaux sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cf1 f1 0 20f
-Cf2 f2 0 20f
+Vpair pair 0 1.2
+Itail tail 0 0.4u
 
 * device under test
-Xcore vdda_core vss_core c1 c2 vbp vbpc gu1 gu2 gud icopy gc1 gcd rst1 rst2 vbf f1 f2 tafslope_core
+Xcore vdda_core vss_core c1 c2 vbp vbpc gu1 gu2 gud icopy gc1 gcd rst1 rst2 vbf f1 f2 pair pair tail tafslope_core
 Xmirror vdda_mirror 0 iref vbp vbpc vcas_u ibias pd pdb tafslope_refmirror
 
 .options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17
