@@ -10,8 +10,9 @@ acontrol_out [dinit dsamp dmsb darm dclrb] [init samp msb arm clrb] tafslope_log
 acode_out [dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone]
 + [CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE] tafslope_logic_out
 .model tafslope_logic d_cosim simulation="$ROOT/build/rtl/tafslope_cosim.so"
-.model tafslope_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-.model tafslope_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+* the logic runs on VDDD, which benches may set apart from vdd by vddd_offset
+.model tafslope_logic_in adc_bridge in_low={(vdd + vddd_offset)/2} in_high={(vdd + vddd_offset)/2} rise_delay=100p fall_delay=100p
+.model tafslope_logic_out dac_bridge out_low=0 out_high={vdd + vddd_offset} t_rise=100p t_fall=100p
 
 * analog blocks
 xbias VDDA VSS ib_conv ib_comp ib_ref pda pdab tafslope_bias

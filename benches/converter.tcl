@@ -1,11 +1,12 @@
 # tafslope converter bench: DC levels over parallel ngspice runs
 #
-# tclsh benches/converter.tcl COUNT FIRST STEP
+# tclsh benches/converter.tcl COUNT FIRST STEP ?-ends? ?-vddd OFFSET,...?
 # Converts COUNT photocurrents of FIRST + STEP*k LSB (1 LSB = Iref/64) on the
-# whole converter and prints each code and the code error after an endpoint
-# fit. The levels are split into pairs, one ngspice run each, so that
-# the sixteen-level run fits the CI time. Each run starts the macro from
-# power-up, as a deck bench would.
+# whole converter and prints each code and, for three levels or more, the code
+# error after an endpoint fit. -ends also converts a dark input and 4 Iref,
+# outside the fit. -vddd converts the same levels again with VDDD moved by
+# each offset in volts from VDDA, and prints the largest code shift. The
+# levels are split into pairs, one ngspice run each from power-up.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts code_error.tcl]
@@ -22,13 +23,43 @@ proc fail {message} {
 }
 
 # Check the arguments and the signoff environment
-if {[llength $argv] != 3} {
-    fail "usage: tclsh benches/converter.tcl COUNT FIRST STEP"
+set usage "usage: tclsh benches/converter.tcl COUNT FIRST STEP ?-ends? ?-vddd OFFSET,...?"
+if {[llength $argv] < 3} {
+    fail $usage
 }
 lassign $argv count first step
-foreach value $argv {
+foreach value [list $count $first $step] {
     if {![string is double -strict $value]} {
         fail "not a number: $value"
+    }
+}
+if {![string is integer -strict $count] || $count < 1} {
+    fail "COUNT must be a whole number of at least 1, not $count"
+}
+set ends 0
+set offsets {}
+set options [lrange $argv 3 end]
+while {[llength $options] > 0} {
+    set options [lassign $options option]
+    switch -- $option {
+        -ends {
+            set ends 1
+        }
+        -vddd {
+            if {[llength $options] == 0} {
+                fail $usage
+            }
+            set options [lassign $options list]
+            foreach offset [split $list ,] {
+                if {![string is double -strict $offset] || $offset == 0} {
+                    fail "a VDDD offset must be a non-zero number of volts, not '$offset'"
+                }
+                lappend offsets $offset
+            }
+        }
+        default {
+            fail "unknown option $option; $usage"
+        }
     }
 }
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -45,37 +76,61 @@ proc read_text {path} {
 }
 
 # Write the macro once: the top level with its logic library, the rig without
-# the lines that include cells, since the cells come from signoff's netlist
+# the lines that include cells, since the cells come from signoff's netlist,
+# and without its VDDD offset, which each deck sets
 set cosim [file join $root build rtl tafslope_cosim.so]
 if {![file exists $cosim]} {
     fail "no $cosim; run make rtl first"
 }
 set top [string map [list {$ROOT} $root] [read_text [file join $root analog tafslope.spice]]]
 set rig {}
+set offset_lines 0
 foreach line [split [read_text [file join $root benches rig.spice]] \n] {
-    if {![string match .include* $line]} {
-        lappend rig $line
+    if {[string match .include* $line]} {
+        continue
     }
+    if {[regexp {^\.param vddd_offset=} $line]} {
+        incr offset_lines
+        continue
+    }
+    lappend rig $line
+}
+if {$offset_lines != 1} {
+    fail "benches/rig.spice must set vddd_offset once, not $offset_lines times"
 }
 set rig [join $rig \n]
 set readout [read_text [file join $root benches readout.spice]]
 
-# Write one deck for each group of levels
-set groups {}
-for {set start 0} {$start < $count} {incr start $group_size} {
-    set levels {}
-    for {set k $start} {$k < min($start + $group_size, $count)} {incr k} {
-        lappend levels [expr {$first + $step * $k}]
+# Collect the groups: the fitted levels in pairs, the ends, each VDDD offset
+set levels {}
+for {set k 0} {$k < $count} {incr k} {
+    lappend levels [expr {$first + $step * $k}]
+}
+set plan {}
+foreach offset [concat 0 $offsets] {
+    for {set start 0} {$start < $count} {incr start $group_size} {
+        lappend plan [list fit $offset [lrange $levels $start [expr {$start + $group_size - 1}]]]
     }
+}
+if {$ends} {
+    lappend plan [list ends 0 {0 256}]
+}
+
+# Write one deck for each group
+set groups {}
+foreach entry $plan {
+    lassign $entry role offset group_levels
     set folder [file join $env(SIGNOFF_DIR) group[llength $groups]]
     file mkdir $folder
 
     set pwl "iph pdin 0 pwl(0 0"
     set previous 0
-    foreach level $levels index [lsearch -all $levels *] {
+    set index 0
+    foreach level $group_levels {
         set current [expr {0.5e-6 * $level / 64}]
         append pwl "\n+ [expr {$t0 + $index * $period - 4e-6}] $previous [expr {$t0 + $index * $period - 3.9e-6}] $current"
         set previous $current
+        incr index
     }
     append pwl ")"
 
@@ -85,7 +140,9 @@ for {set start 0} {$start < $count} {incr start $group_size} {
     puts $deck ".include \"$env(SIGNOFF_NETLIST)\""
     puts $deck $top
     puts $deck $rig
-    puts $deck ".param t0=$t0 period=$period levels=[llength $levels] first=[lindex $levels 0] step=$step"
+    puts $deck ".param vddd_offset=$offset"
+    puts $deck ".param t0=$t0 period=$period levels=[llength $group_levels] first=[lindex $group_levels 0]"
+    puts $deck ".param step=[expr {[llength $group_levels] > 1 ? [lindex $group_levels 1] - [lindex $group_levels 0] : 0}]"
     puts $deck ".csparam t0={t0}\n.csparam period={period}\n.csparam vdd={vdd}\n.csparam levels={levels}"
     puts $deck ".csparam first={first}\n.csparam step={step}\n.csparam tstop={t0+levels*period}"
     puts $deck ".csparam max_step=$max_step"
@@ -97,9 +154,8 @@ for {set start 0} {$start < $count} {incr start $group_size} {
     puts $deck $readout
     puts $deck ".end"
     close $deck
-    lappend groups [list $folder $levels]
+    lappend groups [list $folder $role $offset $group_levels]
 }
-
 # Run the decks, a few at a time, one thread each
 set running {}
 set finished 0
@@ -141,12 +197,10 @@ if {[llength $failures] > 0} {
     fail [join $failures "; "]
 }
 
-# Gather the codes in order and fit
-set all_levels {}
-set all_codes {}
-set index 0
+# Gather the codes of each group in order
+set codes [dict create]
 foreach group $groups {
-    lassign $group folder levels
+    lassign $group folder role offset group_levels
     set log [file join $folder run.log]
     set text [read_text $log]
     if {[regexp -line {^(Error|.*simulation\(s\) aborted).*$} $text line]} {
@@ -155,18 +209,53 @@ foreach group $groups {
     if {[catch {code_error::read_log $log} columns]} {
         fail "[file tail $folder]: $columns"
     }
-    if {[llength [dict get $columns code]] != [llength $levels]} {
-        fail "[file tail $folder]: [llength [dict get $columns code]] codes for [llength $levels] levels"
+    if {[llength [dict get $columns code]] != [llength $group_levels]} {
+        fail "[file tail $folder]: [llength [dict get $columns code]] codes for [llength $group_levels] levels"
     }
-    foreach level $levels code [dict get $columns code] {
-        puts "level_$index = $level"
-        puts "code_$index = $code"
-        puts "done_$index = 1"
-        lappend all_levels $level
-        lappend all_codes $code
-        incr index
+    foreach level $group_levels code [dict get $columns code] done [dict get $columns done] {
+        if {$done != 1} {
+            fail "[file tail $folder]: no DONE at level $level"
+        }
+        dict lappend codes [list $role $offset] $code
     }
 }
-set worst [code_error::endpoint $all_levels $all_codes]
-puts [format "code_error_lsb = %.4f" [expr {abs($worst)}]]
-puts [format "code_error_signed_lsb = %.4f" $worst]
+
+# Print the fitted levels and their endpoint-fit error
+set fitted [dict get $codes [list fit 0]]
+set index 0
+foreach level $levels code $fitted {
+    puts "level_$index = $level"
+    puts "code_$index = $code"
+    puts "done_$index = 1"
+    incr index
+}
+if {$count >= 3} {
+    set worst [code_error::endpoint $levels $fitted]
+    puts [format "code_error_lsb = %.4f" [expr {abs($worst)}]]
+    puts [format "code_error_signed_lsb = %.4f" $worst]
+}
+
+# Print the ends
+if {$ends} {
+    lassign [dict get $codes [list ends 0]] dark full
+    puts "dark_code = $dark"
+    puts "full_scale_code = $full"
+}
+
+# Print the codes with VDDD apart from VDDA and the largest shift
+if {[llength $offsets] > 0} {
+    set shift 0
+    set number 0
+    foreach offset $offsets {
+        set moved [dict get $codes [list fit $offset]]
+        puts [format "vddd_offset_%d_mv = %.0f" $number [expr {$offset * 1e3}]]
+        set index 0
+        foreach code $moved {
+            puts "code_vddd_${number}_$index = $code"
+            incr index
+        }
+        set shift [expr {max($shift, [code_error::largest_shift $fitted $moved])}]
+        incr number
+    }
+    puts "supply_shift_lsb = $shift"
+}

@@ -13,10 +13,11 @@
 .include ../analog/tafslope_drivers.spice
 .include ../analog/tafslope.spice
 
-* supplies
+* supplies, VDDD apart from VDDA by vddd_offset
+.param vddd_offset=0
 vvdda vdda_src 0 pwl(0 0 2u {vdd})
 rvdda vdda_src vdda 1
-vvddd vddd_src 0 pwl(0 0 2u {vdd})
+vvddd vddd_src 0 pwl(0 0 2u {vdd + vddd_offset})
 rvddd vddd_src vddd 1
 cvdda vdda 0 100p
 cvddd vddd 0 100p

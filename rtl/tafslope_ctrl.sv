@@ -1,10 +1,10 @@
 // tafslope conversion control
 
-// K centres the code range over the corners: the RC pedestal one-shot and the
-// unit's gain against IREF move the offset by about 5 LSB between ss and ff,
-// and the convert8 levels leave 5.5 LSB at the bottom and 4.5 LSB at the top.
+// K takes the pedestal (16 LSB) and the constant delays out of the code, so
+// that a dark input codes a few LSB above 0 at every corner. The copy's 15/16
+// gain then keeps 4 Iref below 255.
 module tafslope_ctrl #(
-    parameter int K = 18
+    parameter int K = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -32,6 +32,21 @@ proc code_error::endpoint {levels codes} {
     return $worst
 }
 
+# Largest code shift between two conversions of the same levels
+proc code_error::largest_shift {reference codes} {
+    if {[llength $reference] == 0 || [llength $reference] != [llength $codes]} {
+        error "the reference has [llength $reference] codes and the shifted run [llength $codes]"
+    }
+    set largest 0
+    foreach base $reference code $codes {
+        if {![string is integer -strict $base] || ![string is integer -strict $code]} {
+            error "not a code: '$base' or '$code'"
+        }
+        set largest [expr {max($largest, abs($code - $base))}]
+    }
+    return $largest
+}
+
 # Collect name_N = value lines of one run log into a dict of lists indexed by N
 proc code_error::read_log {path} {
     if {![file readable $path]} {

@@ -76,6 +76,35 @@ test script-figure "the script prints the figure" -body {
     exec tclsh [file join [file dirname [info script]] .. scripts code_error.tcl] [file join $cases good.log]
 } -match glob -result "code_error_lsb = 1.0000*"
 
+# Largest shift between two runs
+test shift-known "a code two above its reference" -body {
+    code_error::largest_shift {10 20 30} {10 22 30}
+} -result 2
+
+test shift-sign "a code below its reference counts by its size" -body {
+    code_error::largest_shift {10 20 30} {7 20 30}
+} -result 3
+
+test shift-worst-first "the larger shift stands first" -body {
+    code_error::largest_shift {10 20 30} {14 21 30}
+} -result 4
+
+test shift-worst-last "the larger shift stands last" -body {
+    code_error::largest_shift {10 20 30} {11 20 26}
+} -result 4
+
+test shift-unequal "runs of unequal length are refused" -body {
+    code_error::largest_shift {10 20} {10}
+} -returnCodes error -match glob -result "*2 codes*"
+
+test shift-empty "an empty run is refused" -body {
+    code_error::largest_shift {} {}
+} -returnCodes error -match glob -result "*0 codes*"
+
+test shift-garbled "a word for a code is refused" -body {
+    code_error::largest_shift {10 20} {10 x}
+} -returnCodes error -match glob -result "*not a code*"
+
 # Summary line
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

@@ -97,7 +97,7 @@ Longer runs outside CI write their summaries to `doc/records`, failures included
 | Port | Direction | Description |
 |---|---|---|
 | VDDA | supply | Analog supply, 1.62 to 1.98 V |
-| VDDD | supply | Logic and driver supply, same range |
+| VDDD | supply | Logic and driver supply. It must be the same supply as VDDA, joined on the chip's grid: the drivers switch gates on VDDA, and the two pins may differ by at most 50 mV |
 | VSS | ground | Common ground |
 | PDIN | analog in | Photodiode cathode (anode at VSS), held near 0.45 V |
 | IREF | analog in | Reference current, 0.5 uA into the pin, drawn on the chip from the analog supply |
