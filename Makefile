@@ -7,7 +7,7 @@ RTL      := rtl/tafslope_ctrl.sv rtl/tafslope_cosim.sv
 COSIM    := $(BUILD)/rtl/tafslope_cosim.so
 TYPICAL  := tt_1v80_27c
 
-.PHONY: all rtl test unit-test signoff demo extremes dark-mismatch drivers-sequence clean
+.PHONY: all rtl test unit-test signoff demo extremes dark-mismatch drivers-sequence crossings clean
 
 all: rtl
 
@@ -53,6 +53,20 @@ dark-mismatch: rtl
 drivers-sequence:
 	mkdir -p $(RECORDS)
 	$(SIGNOFF) sim $(CONFIG) drivers 2>&1 | tee $(RECORDS)/drivers-sequence.txt || true
+
+# Each block's shortest bench at the crossings of the ranges, on the same cells
+CROSSINGS := ss_1v62_m20c ff_1v62_85c ss_1v62_m20c_lowrc ff_1v98_85c_highrc
+CROSSING_BENCHES := startup conveyor copy comparator unit drivers
+
+crossings: rtl
+	mkdir -p $(RECORDS)
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "== $$bench at $$corner"; \
+			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner -j 2 \
+				--out $(BUILD)/signoff/crossings || echo "FAILED: $$bench at $$corner"; \
+		done; \
+	done 2>&1 | tee $(RECORDS)/crossings.txt
 
 clean:
 	rm -rf $(BUILD)

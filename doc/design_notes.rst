@@ -139,6 +139,16 @@ Decoupling capacitor collapsed at ff
    A ``pfet_01v8`` gate capacitor loses its capacitance once ``vcas_c`` is near
    1 V. It is a low-Vt device now.
 
+VDDA and VDDD apart
+   The drivers make ``pda`` and ``pdab`` on VDDD and the cascode-gate
+   pull-ups on VDDA, so the macro needs the two pins on one supply. With VDDD
+   at 1.62 V and VDDA at 1.98 V a convert8 group at ff coded 5.5 and 40.5 LSB
+   as 120 and 0. The ports table now states one supply, joined on the chip's
+   grid within 50 mV. The ``supplies`` bench converts 128.5 LSB at ff with
+   VDDD 50 mV above and below VDDA and coded 123 all three times on the
+   schematic. The off-switches that were L = 0.15 in the bias, the comparator
+   and the conveyor are L = 0.5 now, against leakage across the two pins.
+
 Two operating points of the beta multiplier
    The operating point found the zero-current state at ff, 1.62 V. The conveyor
    bench gives ``.nodeset`` on the bias nodes; the start-up circuit handles the
@@ -170,11 +180,24 @@ Convert16 too slow for CI as one run
    parallel by ``benches/converter.tcl``.
 
 Dark code spread over corners
-   The pedestal is the unit into C1 for an RC one-shot of 134 ns at ff and
+   The pedestal was the unit into C1 for an RC one-shot of 134 ns at ff and
    226 ns at ss, 8 to 17 LSB. A dark input coded 2 at tt, 6 at ss and below 0
-   at ff with K = 13. A pedestal made by a small MIM capacitor stepped onto
-   C1, with its twin on C2, would hold the spread to about 1 LSB. It is listed
-   in ``signoff/pending``.
+   at ff with K = 13. A capacitor stepped onto C1 was the first plan, but its
+   step follows the supply by 10 %. The pedestal is now one more unit segment
+   (Iref/4) in the core whose cascode feeds the copy node, so it rides on the
+   copy into C1 for exactly the one-clock sample. It adds 16 LSB set by a
+   device ratio and the clock, and the RC one-shot is gone. The same current
+   keeps the copy node from emptying with no light, so the bias removal is
+   matched again (its weakened unit is back at L = 8). With K = 8, runs of
+   ``benches/converter.tcl`` with ``-ends`` on the schematic coded a dark
+   input 6, 8 and 3 at tt, ss and ff.
+
+Top of the input range above code 255
+   With a code gain of 1, a dark code of at least 1 puts 4 Iref at code 257
+   or more, so no K keeps both ends inside the codes. At ss the first cut
+   already coded 250.5 LSB as 255. The conveyor's copy is 15/16 of its diode,
+   which gives a code gain of 0.9375. The same runs coded 4 Iref 246, 251 and
+   242 at tt, ss and ff, and code 255 is reached near 4.1 Iref.
 
 Gain of the unit against IREF over corners
    The first CI run gave a code gain of +1.9 % at ss and -2.6 % at ff in
