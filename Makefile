@@ -7,9 +7,12 @@ RTL      := rtl/tafslope_ctrl.sv rtl/tafslope_cosim.sv
 COSIM    := $(BUILD)/rtl/tafslope_cosim.so
 TYPICAL  := tt_1v80_27c
 
-.PHONY: all rtl test unit-test signoff demo extremes dark-mismatch drivers-sequence clean
+LAYOUT   := $(BUILD)/layout/tafslope_core.gds
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: rtl
+.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch drivers-sequence clean
+
+all: rtl layout
 
 rtl: $(COSIM)
 
@@ -22,10 +25,26 @@ $(COSIM): $(RTL)
 	test -f $(BUILD)/rtl/.so || (cat $(BUILD)/rtl/vlnggen.log; exit 1)
 	mv $(BUILD)/rtl/.so $@
 
+layout: $(LAYOUT)
+
+# Draw the core. Magic keeps going after a script error, so the GDS is
+# removed first and its absence fails the target.
+$(LAYOUT): layout/tafslope_core.tcl
+	test -f $(MAGICRC) || (echo "no Magic rc file under PDK_ROOT=$(PDK_ROOT)"; exit 1)
+	mkdir -p $(BUILD)/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tafslope_core.tcl \
+		< /dev/null > $(BUILD)/layout/magic.log 2>&1 || true
+	grep '^layout:' $(BUILD)/layout/magic.log || true
+	test -f $@ || (tail -20 $(BUILD)/layout/magic.log; exit 1)
+
+# Picture of the drawn core for the documents
+layout-png: $(LAYOUT)
+	klayout -b -r layout/layout_png.py
+
 unit-test:
 	tclsh tests/test_code_error.tcl
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
 test: unit-test signoff

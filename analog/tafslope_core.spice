@@ -10,10 +10,6 @@ XC2a c2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
 XC2b c2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
 XC2c c2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
 XC2d c2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
-* wire load estimate
-Cwire1 c1 VSS 20f
-* wire load estimate
-Cwire2 c2 VSS 20f
 
 * reset switches
 * W/L 8 keeps Ron near 0.5 kohm at ss, 1.62 V, -20 C; L 0.5 cuts hot leakage
