@@ -219,3 +219,59 @@ Demo stopped by the model row
    ``signoff sim ... convert16`` exits non-zero while the model_agreement row
    has no model, which stopped ``make demo`` before it printed the codes. The
    demo now ignores that exit and fails only if the bench's log lacks a code.
+
+Drawn core
+----------
+
+Device generators draw at the origin only
+   In batch mode Magic's ``gencell`` places its instance through the window
+   tools, which ``magic -dnull`` lacks, and each kit generator draws its device
+   at the origin whatever the box. ``layout/tafslope_core.tcl`` therefore calls
+   the generator's draw procedure at the origin, selects the new device and
+   moves it to its place. The selection leaves the generator's p-well behind,
+   and the capacitor generator sets the cell's fixed boundary to the last unit
+   it drew, which gave the first GDS a stray 20 um boundary at the origin and a
+   larger outline. The script erases the well after each move and sets the
+   boundary to the finished outline.
+
+Channel tracks failed metal3 spacing and area
+   The via2 landing pads (0.33 um) were wider than the 0.3 um tracks, so two
+   pads 0.3 um apart on one track left slivers under the spacing rule, and a
+   track with a single stub fell under the metal3 minimum area. Tracks are
+   0.34 um wide and at least 1 um long.
+
+C1 and C2 loaded unequally by their tracks
+   With the tracks ordered VSS, c1, vbpc, c2, the C1 track ran beside the
+   full-width VSS track while the C2 track had only short neighbours, and the
+   extraction gave C1 about 7 fF more to the supplies than C2 (0.2 % of gain
+   in opposite directions). C1 and C2 now run between the two full-width
+   supply tracks with a VSS shield track between them, and the extracted
+   totals differ by 0.3 fF.
+
+Coupling between C1 and C2 raised the gain both ways
+   While one capacitor charges, its twin is held in reset, so a coupling
+   capacitance Cc between them adds about 2 Cc/C to the residue gain in both
+   directions. It does not cancel at the comparison. The first array had
+   12.3 fF from lanes beside the other capacitor's plates and from the
+   adjacent tracks, and the extracted core gave gains of 2.0075 and 2.0059
+   against 2.0019 and 2.0012 on the schematic (residue bench with gear
+   integration, tt). Every lane now runs between VSS shield lines in metal4,
+   strapped to the bottom-plate sheet and opened only where an exit or a lane
+   crosses them. The coupling fell to 0.1 fF and the gains to 2.0043 and
+   2.0016. The first version of the openings also cut the plates under a
+   vertical shield, which LVS reported as eight separate top plates.
+
+Plate capacitance counted twice by the extraction
+   Magic adds about 33 fF between the plates of every ``cap_mim_m3_1`` unit,
+   from the metal4 top plate over the metal3 bottom plate, on top of the
+   kit's model of the same unit. Each capacitor gains about 133 fF (4.4 %),
+   equally for C1 and C2, so the gain holds, but the ramps on the extracted
+   core run about 7 % slower than on the schematic.
+
+Residue figures that move with the layout
+   With the committed residue deck (trapezoidal integration, 10 ns maximum
+   step) two extractions whose C1 and C2 agreed within 0.1 % gave gains of
+   2.0213 and 1.9925, then 1.9943 and 2.0260, against 1.9987 and 2.0026 on
+   the schematic. The same deck with gear integration at reltol 1e-5 gives the
+   figures quoted above. The extracted core should be judged with the residue
+   deck that converges.

@@ -1,7 +1,7 @@
 # tafslope_core layout
 
-# Device sizes, one line a device (name, kit model, w, l, fingers, outer and
-# inner strip nets, gate, bulk). The order of the strip nets sets the side.
+# Device sizes, one line a device (name, kit model, w, l, fingers, nets of the
+# even and odd strips from the left, gate, bulk)
 set devices {
     XMR1  nfet_01v8      4    0.5  1  {c1 VSS}       rst1  VSS
     XMS1  pfet_01v8_lvt  8    1    1  {c1 steer}     gu1   VDDA
@@ -52,15 +52,17 @@ set cap_rows {
 }
 
 # Channel tracks on metal3, from the top. C1 and C2 lie between the two
-# supplies, which run the full width, so each sees the same neighbours.
-set tracks {VSS c1 c2 VDDA vbpc vbp vbf f1 f2 tail d1 d2 unit ped steer icopy
+# supplies, which run the full width, so each sees the same neighbours, and
+# a VSS shield runs between them.
+set tracks {VSS c1 shield c2 VDDA vbpc vbp vbf f1 f2 tail d1 d2 unit ped steer icopy
     gu1 gu2 gud gc1 gcd rst1 rst2}
 
 set device_gap 2.0
 set track_pitch 0.8
 set cap_gap_x 2.0
-set cap_gap_y 2.6
-set lane_width 0.6
+set cap_gap_y 4.6
+set lane_width 0.5
+set shield_width 0.4
 
 # Magic internal units are 5 nm
 snap internal
@@ -185,14 +187,15 @@ proc draw_device {name left} {
         stub metal2 $sx $y [lindex $strips [expr {$strip % 2}]]
     }
 
-    # Join the top gate pads and take them up on metal1
+    # Join the top gate pads and take them up on metal1. The pads start 0.16
+    # (nfet) to 0.205 um (pfet) above the diffusion, so a bar at 0.21 hits both.
     set pad_y [expr {$y + $w / 2.0 + 0.21}]
     set first [expr {$x + (0.5 - $fingers / 2.0) * $pitch}]
     set last [expr {$x + ($fingers / 2.0 - 0.5) * $pitch}]
     rect metal1 [expr {$first - 0.1}] $pad_y [expr {$last + 0.1}] [expr {$pad_y + 0.17}]
     stub metal1 $first $pad_y $gate
 
-    # Tap the guard ring on its left side
+    # Tap the guard ring on its left side, 0.265 um inside the well's outline
     set ring_x [expr {$x - $width / 2.0 + 0.265}]
     rect viali [expr {$ring_x - 0.085}] [expr {$y - 0.085}] [expr {$ring_x + 0.085}] [expr {$y + 0.085}]
     rect metal1 [expr {$ring_x - 0.115}] [expr {$y - 0.145}] [expr {$ring_x + 0.115}] [expr {$y + 0.145}]
@@ -291,7 +294,7 @@ proc row_gap {row} {
 }
 proc column_gap {column} {
     global array_x0 pitch_x cap_gap_x
-    return [expr {$array_x0 + $column * $pitch_x - $cap_gap_x / 2.0 + 0.2}]
+    return [expr {$array_x0 + $column * $pitch_x - $cap_gap_x + 0.63}]
 }
 proc lane {x0 y0 x1 y1} {
     global lane_width
@@ -310,11 +313,39 @@ proc exit_plate {row column lane_y} {
     }
 }
 
+# Shield every lane from the other capacitor with VSS lines in metal4,
+# strapped to the sheet below. A coupling between C1 and C2 raises the
+# residue gain both ways by about twice its ratio to C, because the twin is
+# held in reset while a capacitor charges.
+set shields {}
+proc shield {x0 y0 x1 y1} {
+    global shields
+    lappend shields [list $x0 $y0 $x1 $y1]
+    rect metal4 $x0 $y0 $x1 $y1
+}
+proc shield_row {y} {
+    global array_x0 array_x1 shield_width
+    set half [expr {$shield_width / 2.0}]
+    shield $array_x0 [expr {$y - $half}] $array_x1 [expr {$y + $half}]
+}
+
+# Cut the shields where a lane or an exit crosses them
+proc cross {x0 y0 x1 y1} {
+    global shields
+    foreach line $shields {
+        lassign $line sx0 sy0 sx1 sy1
+        if {$sy1 < min($y0, $y1) || $sy0 > max($y0, $y1)} { continue }
+        if {$sx1 < $x0 - 0.4 || $sx0 > $x1 + 0.4} { continue }
+        box values [grid [expr {$x0 - 0.4}]] [grid $sy0] [grid [expr {$x1 + 0.4}]] [grid $sy1]
+        erase metal4
+    }
+}
+
 # Route C1 and C2 as images of each other under a half turn of the array.
 # Each unit leaves its plate for the lane of its net beside its row.
 set middle [row_gap 2]
-set lane_y(1,c1) [expr {$middle - 0.55}]
-set lane_y(2,c2) [expr {$middle + 0.55}]
+set lane_y(1,c1) [expr {$middle - 0.85}]
+set lane_y(2,c2) [expr {$middle + 0.85}]
 set lane_y(2,c1) [row_gap 3]
 set lane_y(3,c1) $lane_y(2,c1)
 set lane_y(1,c2) [row_gap 1]
@@ -323,20 +354,57 @@ set c1_lane $lane_y(1,c1)
 set c2_lane $lane_y(2,c2)
 set upper $lane_y(2,c1)
 set lower $lane_y(1,c2)
+foreach y [list $middle [expr {$middle - 1.7}] [expr {$middle + 1.7}] \
+        [expr {$upper - 0.85}] [expr {$upper + 0.85}] [expr {$lower - 0.85}] [expr {$lower + 0.85}]] {
+    shield_row $y
+}
+set c1_rise [column_gap 2]
+set c2_fall [column_gap 4]
+set half [expr {$shield_width / 2.0}]
+foreach {x row} [list $c1_rise 2 $c2_fall 1] {
+    lassign $plate($row,0) px0 py0 px1 py1
+    shield [expr {$x + 0.85 - $half}] $py0 [expr {$x + 0.85 + $half}] $py1
+}
+
+# Open the shields, then draw the exits and lanes
+set exits {}
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         set net [lindex $cap_rows $row $column]
-        if {$net ne "dummy"} { exit_plate $row $column $lane_y($row,$net) }
+        if {$net eq "dummy"} { continue }
+        lappend exits [list $row $column $lane_y($row,$net)]
+        set x $centre($row,$column)
+        lassign $plate($row,$column) px0 py0 px1 py1
+        cross [expr {$x - 1.0}] $lane_y($row,$net) [expr {$x + 1.0}] [expr {($py0 + $py1) / 2.0}]
     }
 }
+cross [expr {$c1_rise - 0.25}] $c1_lane [expr {$c1_rise + 0.25}] $upper
+cross [expr {$c2_fall - 0.25}] $c2_lane [expr {$c2_fall + 0.25}] $lower
+foreach exit $exits { exit_plate {*}$exit }
 lane $centre(2,1) $upper $centre(2,4) $upper
-lane [column_gap 2] $c1_lane [column_gap 2] $upper
+lane $c1_rise $c1_lane $c1_rise $upper
 set c1_exit [expr {$array_x0 - 2.0}]
 lane $c1_exit $c1_lane $centre(1,3) $c1_lane
 lane $centre(1,1) $lower $centre(1,4) $lower
-lane [column_gap 4] $c2_lane [column_gap 4] $lower
+lane $c2_fall $c2_lane $c2_fall $lower
 set c2_exit [expr {$array_x1 + 2.0}]
 lane $centre(2,2) $c2_lane $c2_exit $c2_lane
+
+# Strap the shields to the sheet away from the crossings
+foreach line $shields {
+    lassign $line sx0 sy0 sx1 sy1
+    if {$sx1 - $sx0 > $sy1 - $sy0} {
+        for {set column 0} {$column < $columns} {incr column} {
+            foreach offset {-6.0 6.0} {
+                via3 [expr {$centre(0,$column) + $offset}] [expr {($sy0 + $sy1) / 2.0}]
+            }
+        }
+    } else {
+        foreach offset {-6.0 6.0} {
+            via3 [expr {($sx0 + $sx1) / 2.0}] [expr {($sy0 + $sy1) / 2.0 + $offset}]
+        }
+    }
+}
 
 # Bring C1 and C2 down to their tracks outside the array
 lane $c1_exit $c1_lane $c1_exit $track_y(c1)
@@ -353,8 +421,11 @@ set reach [expr {max(-[tcl::mathfunc::min {*}$c1_span], [tcl::mathfunc::max {*}$
 set inner [expr {max([tcl::mathfunc::max {*}$c1_span], -[tcl::mathfunc::min {*}$c2_span])}]
 dict lappend taps c1 [expr {-$reach}] $inner
 dict lappend taps c2 [expr {-$inner}] $reach
-foreach net {VSS VDDA} {
+foreach net {VSS VDDA shield} {
     dict lappend taps $net [expr {-$reach - 1.0}] [expr {$reach + 1.0}]
+}
+foreach x [list [expr {-$reach - 0.9}] [expr {$reach + 0.9}]] {
+    rect metal3 [expr {$x - 0.17}] $track_y(shield) [expr {$x + 0.17}] $track_y(VSS)
 }
 
 # Draw each track and label its port at the left end
@@ -363,7 +434,7 @@ foreach net $tracks {
     set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
     set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x0 + 1.0)}]
     rect metal3 $x0 [expr {$track_y($net) - 0.17}] $x1 [expr {$track_y($net) + 0.17}]
-    if {$net in {unit ped steer}} { continue }
+    if {$net in {unit ped steer shield}} { continue }
     box values [grid $x0] [grid [expr {$track_y($net) - 0.17}]] \
         [grid [expr {$x0 + 0.3}]] [grid [expr {$track_y($net) + 0.17}]]
     label $net c metal3
