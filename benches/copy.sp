@@ -39,6 +39,7 @@ Xconveyor vdda 0 pdin icopy vcas_c ib_conv pd pdb tafslope_conveyor
 XSTEER drain vcas_c icopy vload sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDUMP 0 vload icopy vload sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XTWIN 0 vload icopy vload sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Ipedestal vload icopy 0.125u $ the core's pedestal segment, which also feeds the copy node
 Cwire_icopy icopy 0 20f $ wire load estimate, as in the top level
 Cwire_vcas vcas_c 0 20f $ wire load estimate to the drivers
 Vsense drain c1 0
