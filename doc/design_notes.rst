@@ -158,8 +158,19 @@ Copy linearity under mismatch
    The copy error is 0.014 % of full scale nominally but 0.13 to 0.49 % in three
    mismatch samples at tt, because the low-Vt mirror pair runs in moderate
    inversion, so a Vt mismatch gives a ratio error that changes with current.
-   Doubling the mirror area did not fix it, and weak inversion leaves no
-   headroom at ff. It is listed in ``signoff/pending``.
+   Three attempts are recorded, each from ``signoff sim ... copy --samples 3``
+   at tt on the schematic, with the conveyor bench at every corner:
+
+   1. Mirror area doubled: no clear change.
+   2. Diode W 40, L 4 (copy 37.5/4), deeper in weak inversion with twice the
+      area: 0.024 to 0.157 %, but the phase margin fell from 102 to 52 degrees
+      at ss and the copy settled 4.1 us after PD in one sample.
+   3. Diode W 40, L 2, the same area as now: 0.045 to 0.167 %, and the phase
+      margin fell to 35 degrees at ss, below the 45 degree limit.
+
+   Neither reaches 0.1 %, and both spend the margins of binding rows, so the
+   mirror stays at W 10, L 8 (0.11 to 0.48 % with the 15/16 copy). The item
+   stays in ``signoff/pending`` with these figures.
 
 Integration
 -----------
