@@ -7,7 +7,7 @@ RTL      := rtl/tafslope_ctrl.sv rtl/tafslope_cosim.sv
 COSIM    := $(BUILD)/rtl/tafslope_cosim.so
 TYPICAL  := tt_1v80_27c
 
-.PHONY: all rtl test unit-test signoff demo extremes dark-mismatch drivers-sequence clean
+.PHONY: all rtl test unit-test signoff demo extremes dark-mismatch drivers-sequence solver-check clean
 
 all: rtl
 
@@ -50,9 +50,47 @@ dark-mismatch: rtl
 	mkdir -p $(RECORDS)
 	$(SIGNOFF) sim $(CONFIG) extremes --corner $(TYPICAL) --samples 10 2>&1 | tee $(RECORDS)/dark-mismatch.txt || true
 
+# Every corner, then 20 mismatch samples at ff; fails after the record if a step is wrong
+DRIVERS_FIGURES := steps_checked|wrong_steps|level_errors|parity_overlap_v|parity_gap_ns|d_ns|idd_avg_ua
 drivers-sequence:
 	mkdir -p $(RECORDS)
-	$(SIGNOFF) sim $(CONFIG) drivers 2>&1 | tee $(RECORDS)/drivers-sequence.txt || true
+	{ for corner in $(CORNERS); do \
+		echo "drivers-sequence: $$corner"; \
+		$(SIGNOFF) sim $(CONFIG) drivers --corner $$corner -j 2 --out $(BUILD)/signoff/drivers_$$corner; \
+		grep -hE '^(wrong step|check failed|($(DRIVERS_FIGURES)) = )' \
+			$(BUILD)/signoff/drivers_$$corner/spec/drivers/$$corner/run.log || echo "no figures from $$corner"; \
+	done; \
+	echo "drivers-sequence: ff_1v98_85c, 20 mismatch samples"; \
+	$(SIGNOFF) sim $(CONFIG) drivers --corner ff_1v98_85c --samples 20 -j 2 --out $(BUILD)/signoff/drivers_mismatch; \
+	for sample in $$(seq 1 20); do \
+		log=$(BUILD)/signoff/drivers_mismatch/spec/drivers/ff_1v98_85c_sample_$$sample/run.log; \
+		grep -hE '^(wrong step|check failed)' $$log; \
+		echo "sample $$sample: $$(grep -hE '^($(DRIVERS_FIGURES)) = ' $$log | tr '\n' ' ')"; \
+	done; } 2>&1 | tee $(RECORDS)/drivers-sequence.txt
+	@zeros=$$(grep -oE '(wrong_steps|level_errors) = [0-9]+' $(RECORDS)/drivers-sequence.txt | grep -c ' = 0$$'); \
+		if [ "$$zeros" -eq 46 ]; then verdict="drivers-sequence: every step in order at every corner and sample"; \
+		else verdict="drivers-sequence: FAIL, $$zeros of 46 counts are zero, so a step is wrong or a run gave no figures"; fi; \
+		echo "$$verdict" | tee -a $(RECORDS)/drivers-sequence.txt; [ "$$zeros" -eq 46 ]
+
+# Two levels on the whole converter at typical, once per maximum step; the codes must agree
+SOLVER_STEPS ?= 10e-9 5e-9
+solver-check: rtl
+	mkdir -p $(RECORDS)
+	{ for step in $(SOLVER_STEPS); do \
+		echo "solver-check: maximum step $$step s"; \
+		TAFSLOPE_MAX_STEP=$$step TAFSLOPE_JOBS=2 $(SIGNOFF) sim $(CONFIG) solver_check --corner $(TYPICAL) -j 2 \
+			--out $(BUILD)/signoff/solver_check_$$step; \
+		grep -hE '^(level|code)_[0-9]+ = ' \
+			$(BUILD)/signoff/solver_check_$$step/spec/solver_check/$(TYPICAL)/command.log | sed "s/^/step $$step /"; \
+	done; } 2>&1 | tee $(RECORDS)/solver-check.txt
+	@awk '$$1 == "step" && $$3 ~ /^code_/ { codes[$$3] = codes[$$3] " " $$5; count[$$2]++ } \
+		END { bad = 0; steps = 0; \
+			for (step in count) { steps++; if (count[step] != 2) bad = 1 } \
+			if (steps != split("$(SOLVER_STEPS)", wanted, " ")) bad = 1; \
+			for (name in codes) { split(codes[name], list, " "); for (i in list) if (list[i] != list[1]) bad = 1 } \
+			print (bad ? "solver-check: FAIL, the codes differ or are missing" : "solver-check: the codes agree at every step"); \
+			exit bad }' $(RECORDS)/solver-check.txt > $(BUILD)/solver-check.verdict; status=$$?; \
+		cat $(BUILD)/solver-check.verdict | tee -a $(RECORDS)/solver-check.txt; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -71,6 +71,53 @@ Charge sharing in the latch-b stack at ss
    Whether latch b set depended on the solver settings. The enable is formed in
    its own gate and placed at the bottom of the stack.
 
+Parity flip-flop open on both sides at each edge of b
+   Each transmission gate of the flip-flop took one phase from ``bb`` and the
+   other from ``bd``, one inverter later, so at both edges of b the master and
+   the slave were open together for about 0.1 ns and the loop through both
+   could flip p. In the residue bench at ff (mismatch sample 19) p did not
+   toggle at the second trip b, and a whole-converter run at tt with a 50 ns
+   step limit coded 40.5 LSB as 85 instead of 39. The master is now open only
+   while a is high and b is low, and the slave only while b is high. Each phase
+   waits for a late copy of the other, so the two are never open together. The
+   drivers bench reads at most 0.19 V on the lesser of the two openings
+   (``parity_overlap_v``) and a hand-over of 0.15 to 0.36 ns
+   (``parity_gap_ns``). Clocked inverters write and hold both latches, with no
+   weak keeper, and init sets the slave through a NAND. The drivers bench
+   checks the order of 64 steps over a conversion, a stage that reads trip a
+   before b clears, a dark input and power-down, and prints ``wrong_steps`` and
+   ``level_errors``, which must both be 0 (``make drivers-sequence`` runs it at
+   every corner and over 20 mismatch samples at ff). After the change the 20 ff
+   samples of the residue bench gave gains from 1.978 to 2.037 each way, off
+   the limit but with no wrong sequence. The whole converter at tt coded 40.5
+   and 200.5 LSB as 34 and 184 with step limits of 10 ns and 5 ns
+   (``make solver-check``), and as 31 and 183 with a 50 ns limit.
+
+Master overwritten from the slave's side
+   A first version of the new flip-flop wrote the slave through a transmission
+   gate from the master's output inverter, which also fed the master's keeper.
+   When the slave opened, its hold capacitor shared charge onto that output,
+   and in one ff mismatch sample of the residue bench the master flipped and p
+   did not toggle. The clocked inverters load only gates, so nothing can drive
+   back into p or into the master.
+
+Latch b enabled before the trip-a reset ended
+   The enable rose one gate before ``osa`` fell, so latch b could set while X
+   was still held in reset. The enable now also waits for a copy of ``osa``
+   two inverters late.
+
+Latch nodes flipped inside one solver step
+   With the interlocked flip-flop, drivers bench runs at ff with a 5 ns or
+   10 ns step limit flipped the slave, or set latch b, with nothing driving
+   either, in the step in which the RC one-shot's inverter crossed over. A
+   0.1 ns step limit kept both. ngspice's step control does not resolve the few
+   femtocoulombs that a 3 fF node moves (its charge tolerance is 10 fC), so a
+   step that lands a latch in its other state can be accepted. Each stage latch
+   (master, slave, ``a_hold`` and ``b_hold``) now carries a 20 fF MIM
+   capacitor. The drivers bench then gives the same sequence and the same
+   figures at step limits of 2.5, 5, 10, 20 and 50 ns and with trapezoidal
+   integration, at every corner.
+
 Slow mirror in the folded comparator
    The first folded cascode on the followers had delays of 150 to 190 ns and a
    3 to 8 ns spread over trip levels, because its W 2, L 8 mirror put 270 fF on
