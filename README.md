@@ -1,10 +1,10 @@
 # tafslope
 
-tafslope is an 8-bit current-mode time-domain successive-approximation ADC, built as a hard macro for the photodiode channel of a wearable heart-rate and SpO2 chip on SKY130 at 1.8 V. It wakes from power-down, converts a photocurrent of 0 to 4 times a 0.5 uA reference current, and sleeps again. One LSB is Iref/64, 7.8 nA.
+tafslope is an 8-bit current-mode time-domain successive-approximation ADC, built as a hard macro for the photodiode channel of a wearable heart-rate and SpO2 chip on SKY130 at 1.8 V. It wakes from power-down, converts a photocurrent of 0 to 4 times a 0.5 uA reference current, and sleeps again. The input LSB is Iref/64 (7.8 nA) at a code gain of 15/16, so a dark input codes a few LSB above 0 and 4 Iref codes below 255.
 
-The conversion is time-domain residue doubling. A 1 MHz clock is counted dual-slope style for the two MSBs. Each of the six further bits turns the residue time into a voltage on one capacitor and back into time on its matched twin, then back again on the first, so the residue time doubles with a gain of 1 + C_Y/C_X and one reference unit does every ramp. The residue sign alternates between stages and the control logic corrects it, and an extra clock period in every time-to-voltage step (the 1+epsilon cycle) keeps small residues off zero.
+The conversion is time-domain residue doubling. A 1 MHz clock is counted dual-slope style for the two MSBs. Each of the six further bits turns the residue time into a voltage on one capacitor and back into time on its matched twin, then back again on the first, so the residue time doubles with a gain of 1 + C_Y/C_X and one reference unit does every ramp. The residue sign alternates between stages and the control logic corrects it, and an extra clock period in every time-to-voltage step (the 1+epsilon cycle) keeps small residues off zero. A pedestal of Iref/4 rides on the photocurrent copy for the one-clock sample, so a dark input still has a real comparator crossing.
 
-This is a first transistor-level cut. Every block is hand-written SPICE on the sky130A PDK, the control logic is SystemVerilog co-simulated in ngspice through Verilator and d_cosim, and the whole converter converts on transistors. The model, the logic testbench and flow, and the drawn core are not built yet; `signoff/pending` lists them.
+Every block is hand-written SPICE on the sky130A PDK, the control logic is SystemVerilog co-simulated in ngspice through Verilator and d_cosim, and the whole converter converts on transistors. The core, which holds every device whose matching sets the accuracy, is drawn in Magic by one script and every bench runs on its extraction. The model, the logic testbench and flow are not built yet; `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -20,21 +20,22 @@ This is a first transistor-level cut. Every block is hand-written SPICE on the s
         |  | tafslope_core                     | |   |     | msb arm   |DONE
         |  |  C1, C2 (4 x 0.75 pF MIM each)    | |   |     | clrb  ^trip
         |  |  reset switches, reference unit   |<+---+-----v-----+----+
-        |  |  steering cascodes, followers     | |   | tafslope_drivers |
-        |  +-------------+--------------------+ |   | stage state,     |
-        |          f1 f2 |                    ^   |   | one-shots, gate  |
-        |  tafslope_comparator --- cmp ------------+-->| drivers          |
+        |  |  steering cascodes, followers,    | |   | tafslope_drivers |
+        |  |  comparator input pair  (drawn)   | |   | stage state,     |
+        |  +-------------+--------------------+ |   | one-shots, gate  |
+        |   d1 d2 tail   |                    ^   |   | drivers          |
+        |  tafslope_comparator --- cmp ------------+-->|                  |
         +------------------------------------------+   +------------------+
 ```
 
 | Cell | Contents |
 |---|---|
-| `tafslope_core` | C1 and C2, their reset switches, the PMOS reference unit (four segments) with its fixed cascode and steering cascodes to C1, C2 and the dump, the copy's steering cascodes, and one low-Vt PMOS source follower per capacitor |
-| `tafslope_conveyor` | Regulated-cascode input on PDIN with a low-gain regulator, 0.5 uA floor bias, output copy with the bias removed at the copy node, power-down clamp |
+| `tafslope_core` | Drawn. C1 and C2, their reset switches, the PMOS reference unit (four segments) with its fixed cascode and steering cascodes to C1, C2 and the dump, the pedestal segment into the copy node, the copy's steering cascodes, one low-Vt PMOS source follower per capacitor, and the comparator's input pair |
+| `tafslope_conveyor` | Regulated-cascode input on PDIN with a low-gain regulator, 0.5 uA floor bias, output copy at 15/16 with the bias removed at the copy node, power-down clamp |
 | `tafslope_refmirror` | IREF diode behind a power-down switch, the unit's master, cascode and steering biases |
-| `tafslope_comparator` | Continuous-time comparator on the follower outputs, with an inverter output |
+| `tafslope_comparator` | Tail, folded cascode and output stages behind the core's input pair, with an inverter output |
 | `tafslope_bias` | Beta-multiplier reference on res_high_po with start-up and power-down |
-| `tafslope_drivers` | Stage state (parity, trip latches), reset and pedestal one-shots, steering gate drivers, PD buffering |
+| `tafslope_drivers` | Stage state (an interlocked static parity flip-flop, trip latches), reset one-shots, steering gate drivers, PD buffering |
 | `tafslope` | Top level: the blocks and the co-simulated control logic |
 | `tafslope_ctrl` | Synchronous control at 1 MHz: START and PD synchronisers, edge counters, trip synchroniser, MSB time-out, signed code accumulator with the constant K |
 
