@@ -6,7 +6,8 @@
 .include ../analog/tafslope_drivers.spice
 .include ../analog/tafslope_bias.spice
 .csparam vdd={vdd}
-.options klu reltol=1e-4
+.csparam mismatch={MC_MM_SWITCH}
+.options method=gear reltol=1e-5 klu
 
 * supplies and reference
 vvdda vdda 0 {vdd}
@@ -20,12 +21,87 @@ ciref iref 0 1p
 * conveyor copy stands in as a plain current, dumped throughout
 icopy vdda icopy 0.5u
 
-* logic stand-in: two sequences with stage-1 time-to-voltage of about 1.2 and 1.7 us
-vinit init_src 0 pwl(0 {vdd} 6u {vdd} 6.001u 0 15u 0 15.001u {vdd} 16u {vdd} 16.001u 0 27.8u 0 27.801u {vdd})
-vmsb msb_src 0 pwl(0 0 6u 0 6.001u {vdd} 7u {vdd} 7.001u 0 16u 0 16.001u {vdd} 17u {vdd} 17.001u 0)
-varm arm_src 0 pwl(0 0 7.3u 0 7.301u {vdd} 15u {vdd} 15.001u 0 17.8u 0 17.801u {vdd} 27.8u {vdd} 27.801u 0)
-vclrb clrb_src 0 pwl(0 0 7.3u 0 7.301u {vdd} 8.3u {vdd} 8.301u 0 11.3u 0 11.301u {vdd} 12.3u {vdd} 12.301u 0
-+ 17.8u 0 17.801u {vdd} 18.8u {vdd} 18.801u 0 23.3u 0 23.301u {vdd} 24.3u {vdd} 24.301u 0)
+* sequence timing
+* Each sequence is init, the MSB trip and one or two stages. Stage 1 (C1 to C2) always follows
+* the MSB trip, and stage 2 (C2 to C1) is measured only after a stage 1 of the middle length,
+* so every measured stage has the same history. The long init lets vcas_u settle between
+* sequences.
+.param settle=3u idle=1.5u msb_width=0.3u clrb_width=0.3u
+.param lshort=1.0u lmid=1.45u llong=1.9u
+* time from a clrb edge to the start of the next time to voltage, 2L plus about this
+.param stage_rest=0.3u
+* An offset of 4 sigma delays the MSB trip by about 0.2 us, and stage 2 then runs that much
+* longer, so each sequence leaves 1 us after its last trip is due.
+.param finish=1u
+.param start_p={settle}
+.param edge_p1={start_p + idle + 0.06u + lshort}
+.param end_p={edge_p1 + 2*lshort + finish}
+.param start_r1={end_p}
+.param edge_r11={start_r1 + idle + 0.06u + lmid}
+.param edge_r12={edge_r11 + 2*lmid + stage_rest + lshort}
+.param end_r1={edge_r12 + 2*lshort + finish}
+.param start_r2={end_r1}
+.param edge_r21={start_r2 + idle + 0.06u + lmid}
+.param edge_r22={edge_r21 + 2*lmid + stage_rest + lmid}
+.param end_r2={edge_r22 + 2*lmid + finish}
+.param start_r3={end_r2}
+.param edge_r31={start_r3 + idle + 0.06u + lmid}
+.param edge_r32={edge_r31 + 2*lmid + stage_rest + llong}
+.param end_r3={edge_r32 + 2*llong + finish}
+.param start_q={end_r3}
+.param edge_q1={start_q + idle + 0.06u + llong}
+.param end_q={edge_q1 + 2*llong + finish}
+.param tstop={end_q}
+.csparam start_p={start_p}
+.csparam edge_p1={edge_p1}
+.csparam start_r1={start_r1}
+.csparam edge_r11={edge_r11}
+.csparam edge_r12={edge_r12}
+.csparam start_r2={start_r2}
+.csparam edge_r21={edge_r21}
+.csparam edge_r22={edge_r22}
+.csparam start_r3={start_r3}
+.csparam edge_r31={edge_r31}
+.csparam edge_r32={edge_r32}
+.csparam start_q={start_q}
+.csparam edge_q1={edge_q1}
+.csparam tstop={tstop}
+
+* logic stand-in
+.param mw={msb_width}
+.param cw={clrb_width}
+.param ns=1n
+vinit init_src 0 pwl(0 {vdd}
++ {start_p+idle} {vdd} {start_p+idle+ns} 0
++ {start_r1} 0 {start_r1+ns} {vdd}
++ {start_r1+idle} {vdd} {start_r1+idle+ns} 0
++ {start_r2} 0 {start_r2+ns} {vdd}
++ {start_r2+idle} {vdd} {start_r2+idle+ns} 0
++ {start_r3} 0 {start_r3+ns} {vdd}
++ {start_r3+idle} {vdd} {start_r3+idle+ns} 0
++ {start_q} 0 {start_q+ns} {vdd}
++ {start_q+idle} {vdd} {start_q+idle+ns} 0)
+vmsb msb_src 0 pwl(0 0
++ {start_p+idle} 0 {start_p+idle+ns} {vdd} {start_p+idle+mw} {vdd} {start_p+idle+mw+ns} 0
++ {start_r1+idle} 0 {start_r1+idle+ns} {vdd} {start_r1+idle+mw} {vdd} {start_r1+idle+mw+ns} 0
++ {start_r2+idle} 0 {start_r2+idle+ns} {vdd} {start_r2+idle+mw} {vdd} {start_r2+idle+mw+ns} 0
++ {start_r3+idle} 0 {start_r3+idle+ns} {vdd} {start_r3+idle+mw} {vdd} {start_r3+idle+mw+ns} 0
++ {start_q+idle} 0 {start_q+idle+ns} {vdd} {start_q+idle+mw} {vdd} {start_q+idle+mw+ns} 0)
+varm arm_src 0 pwl(0 0
++ {edge_p1} 0 {edge_p1+ns} {vdd} {end_p} {vdd} {end_p+ns} 0
++ {edge_r11} 0 {edge_r11+ns} {vdd} {end_r1} {vdd} {end_r1+ns} 0
++ {edge_r21} 0 {edge_r21+ns} {vdd} {end_r2} {vdd} {end_r2+ns} 0
++ {edge_r31} 0 {edge_r31+ns} {vdd} {end_r3} {vdd} {end_r3+ns} 0
++ {edge_q1} 0 {edge_q1+ns} {vdd} {end_q} {vdd} {end_q+ns} 0)
+vclrb clrb_src 0 pwl(0 0
++ {edge_p1} 0 {edge_p1+ns} {vdd} {edge_p1+cw} {vdd} {edge_p1+cw+ns} 0
++ {edge_r11} 0 {edge_r11+ns} {vdd} {edge_r11+cw} {vdd} {edge_r11+cw+ns} 0
++ {edge_r12} 0 {edge_r12+ns} {vdd} {edge_r12+cw} {vdd} {edge_r12+cw+ns} 0
++ {edge_r21} 0 {edge_r21+ns} {vdd} {edge_r21+cw} {vdd} {edge_r21+cw+ns} 0
++ {edge_r22} 0 {edge_r22+ns} {vdd} {edge_r22+cw} {vdd} {edge_r22+cw+ns} 0
++ {edge_r31} 0 {edge_r31+ns} {vdd} {edge_r31+cw} {vdd} {edge_r31+cw+ns} 0
++ {edge_r32} 0 {edge_r32+ns} {vdd} {edge_r32+cw} {vdd} {edge_r32+cw+ns} 0
++ {edge_q1} 0 {edge_q1+ns} {vdd} {edge_q1+cw} {vdd} {edge_q1+cw+ns} 0)
 vsamp samp 0 0
 vpd pd 0 0
 rinit init_src init 1k
@@ -50,74 +126,272 @@ xvcas_c vcas_c vcas_c 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 ctrip trip 0 10f
 
 .control
-save v(c1) v(c2) v(rst1) v(rst2) v(trip) v(clrb)
-tran 5n 28u 0 10n
+save v(c1) v(c2) v(f1) v(f2) v(cmp) v(rst1) v(rst2) v(trip) v(clrb) v(vcas_u)
 let half = vdd/2
-let clrb_rise = vector(4)
-let k = 0
-while k < 4
-  let n = k + 1
-  meas tran t_clrb when v(clrb)=$&half rise=$&n
-  let clrb_rise[k] = t_clrb
-  let k = k + 1
+let maxstep = 20n
+
+* measured stages: clrb edge, the event before the stage, X capacitor
+let edges = vector(8)
+let froms = vector(8)
+let xcap = vector(8)
+let edges[0] = edge_p1
+let froms[0] = start_p
+let xcap[0] = 1
+let edges[1] = edge_r11
+let froms[1] = start_r1
+let xcap[1] = 1
+let edges[2] = edge_r12
+let froms[2] = edge_r11
+let xcap[2] = 2
+let edges[3] = edge_r21
+let froms[3] = start_r2
+let xcap[3] = 1
+let edges[4] = edge_r22
+let froms[4] = edge_r21
+let xcap[4] = 2
+let edges[5] = edge_r31
+let froms[5] = start_r3
+let xcap[5] = 1
+let edges[6] = edge_r32
+let froms[6] = edge_r31
+let xcap[6] = 2
+let edges[7] = edge_q1
+let froms[7] = start_q
+let xcap[7] = 1
+let stash = vector(4)
+
+* full step, then half step on the nominal circuit only
+let passes = 1
+if mismatch eq 0
+  let passes = 2
+end
+let errors = vector(2)
+let pass = 0
+while pass < passes
+  let step = maxstep/(pass + 1)
+  echo residue: transient with a maximum step of $&step
+  tran 1n $&tstop 0 $&step
+
+  let t_in = vector(8)
+  let t_out = vector(8)
+  let part_a = vector(8)
+  let part_b = vector(8)
+  let os_a = vector(8)
+  let os_b = vector(8)
+  let reset_x = vector(8)
+  let off_x0 = vector(8)
+  let off_x1 = vector(8)
+  let off_y0 = vector(8)
+  let off_y1 = vector(8)
+  let vcas_a = vector(8)
+  let vcas_b = vector(8)
+  let delay_a = vector(8)
+  let delay_b = vector(8)
+  let k = 0
+  while k < 8
+    if xcap[k] eq 1
+      set cx = c1
+      set cy = c2
+      set fx = f1
+      set fy = f2
+      set rx = rst1
+    else
+      set cx = c2
+      set cy = c1
+      set fx = f2
+      set fy = f1
+      set rx = rst2
+    end
+    let from = froms[k]
+    let edge = edges[k]
+    let before = edge - 20n
+
+    * events of the stage, each after the one before
+    let t_start = -1
+    let t_edge = -1
+    let t_fa = -1
+    let t_ca = -1
+    let t_ra = -1
+    let t_rae = -1
+    let t_fb = -1
+    let t_cb = -1
+    let t_b = -1
+    meas tran t_start when v($rx)=$&half fall=last from=$&from to=$&edge
+    meas tran t_edge when v(clrb)=$&half rise=1 td=$&before
+    meas tran t_fa when v($fy)=v($fx) rise=1 td=$&t_edge
+    meas tran t_ca when v(cmp)=$&half cross=1 td=$&t_fa
+    meas tran t_ra when v($rx)=$&half rise=1 td=$&t_edge
+    meas tran t_rae when v($rx)=$&half fall=1 td=$&t_ra
+    meas tran t_fb when v($fx)=v($fy) rise=1 td=$&t_rae
+    meas tran t_cb when v(cmp)=$&half cross=1 td=$&t_fb
+    meas tran t_b when v(trip)=$&half rise=1 td=$&t_fb
+    let length = t_edge - t_start
+    let latest = t_edge + 2.2*length + 0.6u
+    if t_start le from or t_edge le t_start or t_fa le t_edge or t_ca le t_fa or t_ra le t_ca
+      let errors[0] = errors[0] + 1
+    end
+    if t_rae le t_ra or t_fb le t_rae or t_cb le t_fb or t_b lt t_cb or t_b gt latest
+      let errors[0] = errors[0] + 1
+    end
+
+    * levels and terms
+    let hold_x = t_edge + 50n
+    let hold_y = t_ca + 50n
+    let peak_a = t_ca + 40n
+    let peak_b = t_b + 10n
+    let after_reset = t_rae + 5n
+    meas tran vx_hold find v($cx) at=$&t_fa
+    meas tran vy_peak max v($cy) from=$&t_ca to=$&peak_a
+    meas tran vy_hold find v($cy) at=$&t_fb
+    meas tran vx_peak max v($cx) from=$&t_fb to=$&peak_b
+    meas tran vx_reset find v($cx) at=$&after_reset
+    meas tran fx0 find v($fx) at=$&hold_x
+    meas tran cx0 find v($cx) at=$&hold_x
+    meas tran fx1 find v($fx) at=$&t_fa
+    meas tran fy0 find v($fy) at=$&hold_y
+    meas tran cy0 find v($cy) at=$&hold_y
+    meas tran fy1 find v($fy) at=$&t_fb
+    meas tran va find v(vcas_u) at=$&t_ca
+    meas tran vb find v(vcas_u) at=$&t_cb
+    let t_in[k] = length
+    let t_out[k] = t_b - t_edge
+    let part_a[k] = t_ra - t_edge
+    let part_b[k] = t_b - t_rae
+    let os_a[k] = vy_peak - vx_hold
+    let os_b[k] = vx_peak - vy_hold
+    let reset_x[k] = vx_reset
+    let off_x0[k] = fx0 - cx0
+    let off_x1[k] = fx1 - vx_hold
+    let off_y0[k] = fy0 - cy0
+    let off_y1[k] = fy1 - vy_hold
+    let vcas_a[k] = va
+    let vcas_b[k] = vb
+    let delay_a[k] = t_ca - t_fa
+    let delay_b[k] = t_cb - t_fb
+    let k = k + 1
+  end
+
+  * gain as the fitted slope of output time on input time
+  let pick_12 = vector(5)
+  let pick_12[1] = 1
+  let pick_12[2] = 3
+  let pick_12[3] = 5
+  let pick_12[4] = 7
+  let pick_21 = vector(3)
+  let pick_21[0] = 2
+  let pick_21[1] = 4
+  let pick_21[2] = 6
+  let in_12 = vector(5)
+  let out_12 = vector(5)
+  let a_12 = vector(5)
+  let b_12 = vector(5)
+  let j = 0
+  while j < 5
+    let k = pick_12[j]
+    let in_12[j] = t_in[k]
+    let out_12[j] = t_out[k]
+    let a_12[j] = part_a[k]
+    let b_12[j] = part_b[k]
+    let j = j + 1
+  end
+  let in_21 = vector(3)
+  let out_21 = vector(3)
+  let a_21 = vector(3)
+  let b_21 = vector(3)
+  let j = 0
+  while j < 3
+    let k = pick_21[j]
+    let in_21[j] = t_in[k]
+    let out_21[j] = t_out[k]
+    let a_21[j] = part_a[k]
+    let b_21[j] = part_b[k]
+    let j = j + 1
+  end
+  let dx = in_12 - mean(in_12)
+  let gain_12 = mean(dx*(out_12 - mean(out_12)))/mean(dx*dx)
+  let gain_12_a = mean(dx*(a_12 - mean(a_12)))/mean(dx*dx)
+  let gain_12_b = mean(dx*(b_12 - mean(b_12)))/mean(dx*dx)
+  let dx = in_21 - mean(in_21)
+  let gain_21 = mean(dx*(out_21 - mean(out_21)))/mean(dx*dx)
+  let gain_21_a = mean(dx*(a_21 - mean(a_21)))/mean(dx*dx)
+  let gain_21_b = mean(dx*(b_21 - mean(b_21)))/mean(dx*dx)
+  let stash[2*pass] = gain_12
+  let stash[2*pass + 1] = gain_21
+  let order_errors = errors[0]
+  echo residue: pass $&pass, gain_12 $&gain_12, gain_21 $&gain_21, order errors so far $&order_errors
+  let pass = pass + 1
 end
 
-* first sequence, then second: stage 1 (X = C1) and stage 2 (X = C2)
-let t_in = vector(4)
-let t_out = vector(4)
-let seq = 0
-while seq < 2
-  let start = 6u + 10u*seq
-  let c_one = clrb_rise[2*seq]
-  let c_two = clrb_rise[2*seq + 1]
-  meas tran t_msb when v(trip)=$&half rise=1 td=$&start
-  meas tran t_x1 when v(rst1)=$&half fall=1 td=$&t_msb
-  meas tran t_b1 when v(trip)=$&half rise=1 td=$&c_one
-  meas tran t_x2 when v(rst2)=$&half fall=1 td=$&t_b1
-  meas tran t_b2 when v(trip)=$&half rise=1 td=$&c_two
-  let t_in[2*seq] = c_one - t_x1
-  let t_out[2*seq] = t_b1 - c_one
-  let t_in[2*seq + 1] = c_two - t_x2
-  let t_out[2*seq + 1] = t_b2 - c_two
-  if seq eq 0
-    meas tran t_a1 when v(rst1)=$&half rise=1 td=$&c_one
-    meas tran t_a1_end when v(rst1)=$&half fall=1 td=$&t_a1
-    meas tran reset_residue find v(c1) at=$&t_a1_end
-    let reset_residue_mv = reset_residue*1e3
-    let early = t_x1 + 0.3u
-    let late = t_x1 + 0.8u
-    meas tran v1_early find v(c1) at=$&early
-    meas tran v1_late find v(c1) at=$&late
-    let early = t_x2 + 0.3u
-    let late = t_x2 + 0.8u
-    meas tran v2_early find v(c2) at=$&early
-    meas tran v2_late find v(c2) at=$&late
-  end
-  let seq = seq + 1
+* figures of the last pass, gains of the full step
+* A stage with a missing trip can still give a slope near 2 from the next sequence's
+* events, so no gain is printed then and the gain rows fail with residue_order.
+let gain_12 = stash[0]
+let gain_21 = stash[1]
+let order_errors = errors[0]
+echo order_errors = $&order_errors
+if order_errors eq 0
+  echo gain_12 = $&gain_12
+  echo gain_21 = $&gain_21
+  echo gain = $&gain_12
+  echo gain = $&gain_21
+else
+  echo residue: stage events missing or out of order, no gain printed
 end
-let gain_12 = (t_out[2] - t_out[0]) / (t_in[2] - t_in[0])
-let gain_21 = (t_out[3] - t_out[1]) / (t_in[3] - t_in[1])
-let cap_ratio_12 = gain_12 - 1
-let cap_ratio_21 = gain_21 - 1
-let t_in_12a_us = t_in[0]*1e6
-let t_in_21a_us = t_in[1]*1e6
-let t_in_12b_us = t_in[2]*1e6
-let t_in_21b_us = t_in[3]*1e6
-* unit current from the ramp slopes on nominal 3 pF
-let iu_c1_ua = 3p*(v1_late - v1_early)/0.5u*1e6
-let iu_c2_ua = 3p*(v2_late - v2_early)/0.5u*1e6
-let slope_ratio_21 = (v2_late - v2_early)/(v1_late - v1_early)
-echo t_in_12a_us = $&t_in_12a_us
-echo t_in_12b_us = $&t_in_12b_us
-echo t_in_21a_us = $&t_in_21a_us
-echo t_in_21b_us = $&t_in_21b_us
-echo gain_12 = $&gain_12
-echo gain_21 = $&gain_21
-echo cap_ratio_12 = $&cap_ratio_12
-echo cap_ratio_21 = $&cap_ratio_21
-echo reset_residue_mv = $&reset_residue_mv
-echo iu_c1_ua = $&iu_c1_ua
-echo iu_c2_ua = $&iu_c2_ua
-echo slope_ratio_21 = $&slope_ratio_21
+if passes eq 2
+  let gain_step_diff = max(abs(stash[2] - stash[0]), abs(stash[3] - stash[1]))
+  echo gain_step_diff = $&gain_step_diff
+end
+echo gain_12_a = $&gain_12_a
+echo gain_12_b = $&gain_12_b
+echo gain_21_a = $&gain_21_a
+echo gain_21_b = $&gain_21_b
+
+* terms at the shortest and longest stage each way
+let picks = vector(4)
+let picks[0] = 0
+let picks[1] = 7
+let picks[2] = 2
+let picks[3] = 6
+let j = 0
+while j < 4
+  let k = picks[j]
+  if j eq 0
+    set tag = short_12
+  end
+  if j eq 1
+    set tag = long_12
+  end
+  if j eq 2
+    set tag = short_21
+  end
+  if j eq 3
+    set tag = long_21
+  end
+  let value = t_in[k]*1e6
+  echo t_in_$tag = $&value
+  let value = os_a[k]*1e3
+  echo overshoot_a_$tag = $&value
+  let value = os_b[k]*1e3
+  echo overshoot_b_$tag = $&value
+  let value = reset_x[k]*1e3
+  echo x_after_reset_$tag = $&value
+  let value = off_x0[k]*1e3
+  echo follower_x_hold_start_$tag = $&value
+  let value = off_x1[k]*1e3
+  echo follower_x_hold_end_$tag = $&value
+  let value = off_y0[k]*1e3
+  echo follower_y_hold_start_$tag = $&value
+  let value = off_y1[k]*1e3
+  echo follower_y_hold_end_$tag = $&value
+  let value = vcas_a[k]*1e3
+  echo vcas_u_trip_a_$tag = $&value
+  let value = vcas_b[k]*1e3
+  echo vcas_u_trip_b_$tag = $&value
+  let value = delay_a[k]*1e9
+  echo delay_a_$tag = $&value
+  let value = delay_b[k]*1e9
+  echo delay_b_$tag = $&value
+  let j = j + 1
+end
 .endc
 .end

@@ -124,7 +124,7 @@ clamped to 0 to 255, with K = 18.
 |---|---|---|
 | convert16 | Whole converter, logic in d_cosim, 16 levels at 64x = 8.5 + 15k, typical, as eight parallel ngspice runs | `code_error_lsb` |
 | convert8 | Whole converter, 8 levels at 64x = 5.5 + 35k, every corner | `code_error_lsb` |
-| residue | Core with refmirror, comparator, drivers and bias; two time-to-voltage lengths each way | `gain_12`, `gain_21`, reset residue at trip a, unit current on each path, capacitor ratio |
+| residue | Core with refmirror, comparator, drivers and bias; three time-to-voltage lengths each way, each measured stage after a stage of fixed length; the nominal run repeats at half the maximum step | `gain_12`, `gain_21`, `gain_step_diff`, `order_errors`, the trip-a and trip-b parts of each gain, and at the shortest and longest stage the overshoots, the level after the trip-a reset, the follower offsets, `vcas_u` and the comparator delays |
 | power | Whole converter, back-to-back conversions at mid-scale | `active_uw` |
 | powerdown | Whole converter with PD high, dark | `idd_na` (VDDA with IREF, plus VDDD), each supply beside it |
 | wake | PD raised inside a conversion and released mid-clock, START 5 us later, against a steady conversion; also an overrange and the conversion after it | `code_shift_lsb`, `overrange_code`, `overrange_shift_lsb`, `unit_settle_us`, `m1_gate_settle_us` |
