@@ -59,14 +59,16 @@ XMF2a VSS c2 f2 f2 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XMF2b VSS c2 f2 f2 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF1b VSS c1 f1 f1 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* follower current sources, 0.5 uA each from the comparator's vbf
-XMB1 f1 vbf VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2 f2 vbf VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* follower current sources, 2 uA each, four times the comparator's vbf diode
+* A follower must settle within the reset time after its capacitor is reset from the held
+* level, because the rest of its fall couples into the capacitor through its gate.
+XMB1 f1 vbf VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB2 f2 vbf VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * comparator input pair on the follower outputs, common-centroid quad
-XM1a d1 f1 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ low Vt and W/L 96 a side for the 0.47 V low end
-XM2a d2 f2 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 um2 a side for offset, L=0.5 for a light follower load
-XM2b d2 f2 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XM2a
-XM1b d1 f1 tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XM1a
+XM1a d1 f1 tail VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low Vt, W/L 48 a side above the 0.71 V low end at 2 uA
+XM2a d2 f2 tail VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 um2 a side, a light follower load that settles within the reset
+XM2b d2 f2 tail VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XM2a
+XM1b d1 f1 tail VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XM1a
 
 .ends tafslope_core
