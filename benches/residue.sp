@@ -207,6 +207,8 @@ while pass < passes
     let before = edge - 20n
 
     * events of the stage, each after the one before
+    * A comparator with a large offset trips before the followers cross, so its trips are
+    * taken from the start of each ramp and its delays can be negative.
     let t_start = -1
     let t_edge = -1
     let t_fa = -1
@@ -219,18 +221,18 @@ while pass < passes
     meas tran t_start when v($rx)=$&half fall=last from=$&from to=$&edge
     meas tran t_edge when v(clrb)=$&half rise=1 td=$&before
     meas tran t_fa when v($fy)=v($fx) rise=1 td=$&t_edge
-    meas tran t_ca when v(cmp)=$&half cross=1 td=$&t_fa
+    meas tran t_ca when v(cmp)=$&half cross=1 td=$&t_edge
     meas tran t_ra when v($rx)=$&half rise=1 td=$&t_edge
     meas tran t_rae when v($rx)=$&half fall=1 td=$&t_ra
     meas tran t_fb when v($fx)=v($fy) rise=1 td=$&t_rae
-    meas tran t_cb when v(cmp)=$&half cross=1 td=$&t_fb
+    meas tran t_cb when v(cmp)=$&half cross=1 td=$&t_rae
     meas tran t_b when v(trip)=$&half rise=1 td=$&t_fb
     let length = t_edge - t_start
     let latest = t_edge + 2.2*length + 0.6u
-    if t_start le from or t_edge le t_start or t_fa le t_edge or t_ca le t_fa or t_ra le t_ca
+    if t_start le from or t_edge le t_start or t_ca le t_edge or t_ra le t_ca or t_fa le t_edge
       let errors[0] = errors[0] + 1
     end
-    if t_rae le t_ra or t_fb le t_rae or t_cb le t_fb or t_b lt t_cb or t_b gt latest
+    if t_rae le t_ra or t_cb le t_rae or t_b lt t_cb or t_b gt latest or t_fb le t_rae
       let errors[0] = errors[0] + 1
     end
 
