@@ -226,7 +226,7 @@ while pass < passes
     meas tran t_rae when v($rx)=$&half fall=1 td=$&t_ra
     meas tran t_fb when v($fx)=v($fy) rise=1 td=$&t_rae
     meas tran t_cb when v(cmp)=$&half cross=1 td=$&t_rae
-    meas tran t_b when v(trip)=$&half rise=1 td=$&t_fb
+    meas tran t_b when v(trip)=$&half rise=1 td=$&t_rae
     let length = t_edge - t_start
     let latest = t_edge + 2.2*length + 0.6u
     if t_start le from or t_edge le t_start or t_ca le t_edge or t_ra le t_ca or t_fa le t_edge
@@ -240,12 +240,13 @@ while pass < passes
     let hold_x = t_edge + 50n
     let hold_y = t_ca + 50n
     let peak_a = t_ca + 40n
+    let rise_b = t_b - 30n
     let peak_b = t_b + 10n
     let after_reset = t_rae + 5n
     meas tran vx_hold find v($cx) at=$&t_fa
     meas tran vy_peak max v($cy) from=$&t_ca to=$&peak_a
     meas tran vy_hold find v($cy) at=$&t_fb
-    meas tran vx_peak max v($cx) from=$&t_fb to=$&peak_b
+    meas tran vx_peak max v($cx) from=$&rise_b to=$&peak_b
     meas tran vx_reset find v($cx) at=$&after_reset
     meas tran fx0 find v($fx) at=$&hold_x
     meas tran cx0 find v($cx) at=$&hold_x
