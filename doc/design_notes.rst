@@ -39,6 +39,38 @@ Role-dependent capacitance of the comparator input pair
    comparator works on the follower outputs. The unit bench then gave
    ``role_cap_ff`` = -0.28 fF and ``hold_pull_pct`` = 0.0003 at tt.
 
+Residue gain set by the followers' settling after a reset
+   The residue bench splits each gain into the trip-a part (Y's ramp to X's
+   level) and the trip-b part (X's ramp back to Y after its reset). On the
+   first cut at tt both gains were about 0.0015 high (2.0019 and 2.0014), all
+   of it in the trip-b part (1.0016 and 1.0018), while the trip-a part stayed
+   within 0.0001 of 1. A follower's output is still falling when the 30 ns
+   reset of its capacitor ends (about 15 mV left at 0.5 uA), and the rest of
+   that fall couples into the capacitor through the follower's gate, so X
+   restarts lower the higher it was held. No asymmetry between C1 and C2 above
+   0.0005 remained once each measured stage followed a stage of fixed length.
+   The attempts, nominal, gain_12 and gain_21:
+
+   ========================================  ===================  ===================  ===================
+   Core                                      tt                   ss                   ff
+   ========================================  ===================  ===================  ===================
+   First cut (followers 0.5 uA, pair W 24)   2.0019, 2.0014       not run              not run
+   Followers at 2 uA (``XMB`` W 2 to 8)      2.0008, 2.0010       1.9998, 2.0003       2.0018, 2.0010
+   Followers at 2 uA, pair W 24 to 12        2.0001, 2.0006       2.0001, 1.9997       2.0007, 2.0001
+   ========================================  ===================  ===================  ===================
+
+   These figures are taken at the bench's 20 ns maximum step, where the
+   half-step check moved a gain by up to 0.0007. At a 10 ns step the last row
+   reads 2.0002, 1.9999 at tt and 2.0000, 2.0001 at ss.
+
+   The fast corner is the worst, because its reset lasts only 21 ns. The
+   smaller pair lightens the follower output, so it settles within the reset.
+   Widening the followers instead would not help, because their gate
+   capacitance is what couples the fall into the capacitor. The 2 uA followers
+   raise the follower's Vsg to about 0.85 V at ss, so with a capacitor at
+   0.65 V, near the top of the MSB range there, the follower current source
+   keeps only about 0.12 V at 1.62 V.
+
 Comparator and drivers
 ----------------------
 
@@ -198,6 +230,10 @@ Residue gain far outside its limit under mismatch
    ``vcas_u`` after each steering turn-on (about 76 fC into 3.3 pF) and the
    comparator's recovery after long overdrive are the first suspects. Both
    residue rows stay in ``signoff/pending`` with these figures.
+   Most of it was the bench itself (see "Residue bench measuring its own
+   history" under Benches). With the new bench, 59 of the 60 samples lie
+   within 2 +-0.1 %, and ff sample 13 still loses the stage sequence, because
+   latch b sets at trip a of the first stage.
 
 Benches
 -------
@@ -214,6 +250,31 @@ Unit settling read during conversions
    at the wake START (5.2 us after the release) and the reference value is the
    idle level between two conversions; the run gave 2.72, 3.95 and 2.88 us at
    tt, ss and ff. The figure cannot read above 5.2 us by construction.
+
+Residue bench measuring its own history
+   With trapezoidal integration and a 10 ns step the residue bench read its
+   numerics, and with two sequences each way it read their history. It now
+   runs gear at reltol 1e-5 and five sequences. Stage 1 (C1 to C2) follows
+   the MSB trip at 1.0, 1.45 and 1.9 us, and stage 2 (C2 to C1) at the same
+   three lengths always follows a stage 1 of 1.45 us. Each gain is the fitted
+   slope of output time on input time. A stage 2 that followed a stage 1 of
+   its own length read gain_21 about 0.001 low, because C2 starts its time to
+   voltage from a reset residue that depends on its previous level. Each
+   sequence starts with a 1.5 us init. With 0.3 us the stages of a sequence
+   moved by 0.3 to 0.7 ns against the same stages after power-up, because
+   ``vcas_u`` was still recovering from the previous sequence's kicks. With
+   the first cut's 0.5 uA followers, identical stages also drifted by 0.1 ns
+   a sequence, which the 2 uA followers removed. On the nominal
+   circuit the deck runs
+   again at half the 20 ns maximum step and prints ``gain_step_diff``, which
+   the ``residue_step`` row holds under 0.001; ``residue_order`` fails a run
+   whose stage events are missing or out of order. A comparator with a large
+   offset trips before its followers cross, so each trip is looked for from
+   the start of its ramp, and the first deck that looked for it after the
+   follower crossing flagged three good samples. A mismatch run costs about
+   95 CPU-seconds at tt and the nominal run twice that, almost all of it in
+   the drivers' switching events, about 300 time points each and 1,300 a
+   stage, so the residue rows take about 100 CPU-minutes of a CI run.
 
 Demo stopped by the model row
    ``signoff sim ... convert16`` exits non-zero while the model_agreement row
