@@ -231,9 +231,11 @@ Residue gain far outside its limit under mismatch
    comparator's recovery after long overdrive are the first suspects. Both
    residue rows stay in ``signoff/pending`` with these figures.
    Most of it was the bench itself (see "Residue bench measuring its own
-   history" under Benches). With the new bench, 59 of the 60 samples lie
-   within 2 +-0.1 %, and ff sample 13 still loses the stage sequence, because
-   latch b sets at trip a of the first stage.
+   history" under Benches). With the new bench, the 56 samples of 60 that
+   gave a gain lie within 2 +-0.1 %. Three more were flagged by an earlier
+   order check that mistook a large comparator offset for a missing trip, and
+   ff sample 13 still loses the stage sequence, because latch b sets at trip a
+   of the first stage.
 
 Benches
 -------
