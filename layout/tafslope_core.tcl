@@ -13,16 +13,16 @@ set devices {
     XMU3  pfet_01v8      0.8  8    1  {unit VDDA}    vbp   VDDA
     XMU4  pfet_01v8      0.8  8    1  {VDDA unit}    vbp   VDDA
     XUD2  pfet_01v8      0.8  8    1  {VDDA VDDA}    VDDA  VDDA
-    XMB1  pfet_01v8      2    4    1  {VDDA f1}      vbf   VDDA
+    XMB1  pfet_01v8      8    4    1  {VDDA f1}      vbf   VDDA
     XMF1a pfet_01v8_lvt  1    4    1  {VSS f1}       c1    f1
     XMF2a pfet_01v8_lvt  1    4    1  {VSS f2}       c2    f2
     XMF2b pfet_01v8_lvt  1    4    1  {f2 VSS}       c2    f2
     XMF1b pfet_01v8_lvt  1    4    1  {f1 VSS}       c1    f1
-    XMB2  pfet_01v8      2    4    1  {f2 VDDA}      vbf   VDDA
-    XM1a  nfet_01v8_lvt  12   0.5  2  {tail d1}      f1    VSS
-    XM2a  nfet_01v8_lvt  12   0.5  2  {tail d2}      f2    VSS
-    XM2b  nfet_01v8_lvt  12   0.5  2  {tail d2}      f2    VSS
-    XM1b  nfet_01v8_lvt  12   0.5  2  {tail d1}      f1    VSS
+    XMB2  pfet_01v8      8    4    1  {f2 VDDA}      vbf   VDDA
+    XM1a  nfet_01v8_lvt  6    0.5  2  {tail d1}      f1    VSS
+    XM2a  nfet_01v8_lvt  6    0.5  2  {tail d2}      f2    VSS
+    XM2b  nfet_01v8_lvt  6    0.5  2  {tail d2}      f2    VSS
+    XM1b  nfet_01v8_lvt  6    0.5  2  {tail d1}      f1    VSS
     XMC   pfet_01v8_lvt  4    2    1  {unit steer}   vbpc  VDDA
     XMPC  pfet_01v8_lvt  1    2    1  {ped icopy}    vbpc  VDDA
     XMSD  pfet_01v8_lvt  8    1    1  {steer VSS}    gud   VDDA
