@@ -55,6 +55,7 @@ if abs(trip) < 0.03
   * 1/(2*50 ns). Noise below 10 kHz is slower than a conversion and acts as offset.
   * KLU breaks .noise, so the sparse solver is selected.
   option sparse
+  save all
   noise v(xdut.o1) vc2 dec 20 10k 10meg
   let vnoise = inoise_total*1e6
   echo "vnoise_uv = $&vnoise"

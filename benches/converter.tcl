@@ -12,7 +12,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts code_error.tcl]
 
 set group_size 2
-set parallel [expr {[info exists env(TAFSLOPE_JOBS)] ? $env(TAFSLOPE_JOBS) : 4}]
+# signoff already runs benches side by side on every core, so take a quarter of them
+if {[info exists env(TAFSLOPE_JOBS)]} {
+    set parallel $env(TAFSLOPE_JOBS)
+} else {
+    set parallel [expr {max(1, [exec nproc] / 4)}]
+}
 set t0 12e-6
 set period 50e-6
 set max_step [expr {[info exists env(TAFSLOPE_MAX_STEP)] ? $env(TAFSLOPE_MAX_STEP) : 10e-9}]

@@ -9,6 +9,7 @@
 .csparam first={first}
 .csparam step={step}
 .csparam tstop={t0+levels*period}
+.csparam max_step=10n
 
 * photodiode: dark, then six times the reference, then dark again
 cpd pdin 0 5p

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice by reading and arithmetic before any circuit was
 drawn (rows 1 to 16, then rows 17 to 19), and row 20 was found by simulating
-the first blocks. The table keeps each finding that held: the failing case,
+the first blocks. Rows 21 to 26 come from a review of the first cut, whose
+benches were rerun unchanged, and row 27 from the first extraction of the
+drawn core. The table keeps each finding that held: the failing case,
 its severity, what was done, and the test or run that covers it. Rows whose
 cover belongs to a part that is not built yet point at the entry in
 ``signoff/pending`` that keeps them open.
@@ -170,4 +172,73 @@ cover belongs to a part that is not built yet point at the entry in
        pair on their outputs (0.5 to 1.4 V over the corners).
      - ``comparator`` bench at 0, 0.1, 0.3 and 0.75 V (0.6 V at ss), every
        corner; convert8 at every corner
-
+   * - 21
+     - blocking
+     - The parity flip-flop in the drivers took one phase from ``bb`` and the
+       other from ``bd``, so master and slave were open together for about
+       0.1 ns at both edges of b. At ff, mismatch sample 19, the parity did not
+       toggle and gain_21 read -2.27; a whole-converter run at tt with a 50 ns
+       maximum step coded 40.5 LSB as 85.
+     - An interlocked static flip-flop: the master is open only while a is
+       high and b low, the slave only while b is high and the master is shut,
+       each waiting for a late copy of the other. Clocked inverters write both
+       latches, and small hold capacitors keep the stage latches.
+     - ``drivers`` bench ``wrong_steps`` = 0 at every corner and in 20 samples
+       at ff (``make drivers-sequence``); ``make solver-check`` (equal codes at
+       10 and 5 ns); ``residue_order`` row, 20 samples at every corner
+   * - 22
+     - serious
+     - The residue bench measured its own numerics (trapezoidal integration at
+       a 10 ns step gave 2.0079 and 2.0257 with no mismatch) and the history
+       of its two sequences.
+     - Gear at reltol 1e-5, three residue lengths each way with a fitted
+       slope, every measured stage after a fixed predecessor and a settled
+       ``vcas_u``, and the nominal run repeated at half the step.
+     - ``residue_step`` row (``gain_step_diff`` at most 0.001, every corner);
+       ``residue_order`` row
+   * - 23
+     - serious
+     - The converged nominal gain was 2.0022 (C1 to C2) at tt and up to 2.0054
+       at ff. The cause was not a C1 and C2 asymmetry: after the trip-a reset
+       a 0.5 uA follower was still about 15 mV from settled, and the rest of
+       its fall coupled into X through its gate.
+     - Followers at 2 uA and the comparator input pair halved, so a follower
+       settles within the reset; the nominal gains are within 0.05 % of 2 at
+       every corner on the schematic.
+     - ``residue_gain_12`` and ``residue_gain_21`` rows; ``core_residue_gain``
+       on the extracted core
+   * - 24
+     - serious
+     - Offset and gain moved with the corner and clipped both ends of the
+       input range: the RC pedestal one-shot spanned 134 to 227 ns, a dark
+       input coded 0 at tt and ff, and at ss 4 Iref would have coded about
+       260.
+     - The pedestal is a unit segment (Iref/4) into the copy node for the
+       one-clock sample, the copy is 15/16 of the photocurrent, and K = 8.
+     - ``dark_code`` (1 to 15) and ``full_scale_code`` (at most 254) rows,
+       every corner
+   * - 25
+     - serious
+     - Signals made on VDDD gate PMOS switches sourced on VDDA. With VDDD at
+       1.62 V and VDDA at 1.98 V a convert8 group at ff coded 5.5 and 40.5 LSB
+       as 120 and 0.
+     - VDDA and VDDD are one supply, joined on the chip's grid within 50 mV,
+       as the ports table states. The L = 0.15 off-switches are L = 0.5.
+     - ``supply_split`` row at ff (VDDD 50 mV above and below VDDA)
+   * - 26
+     - serious
+     - A whole-converter conversion cost about 2.8 CPU-minutes and a CI run
+       about 210 CPU-minutes, beyond what a 2-core machine can run in
+       120 minutes; the converter bench's own parallel runs oversubscribed the
+       cores.
+     - The converter bench runs a quarter as many decks at once as the
+       machine has cores, and ``.ci/run`` prints its CPU time.
+     - The CPU time printed by ``.ci/run``
+   * - 27
+     - serious
+     - Found on the first extraction of the drawn core: 12.3 fF between the C1
+       and C2 wiring raised both residue gains by about 2 Cc/C, which put
+       gain_12 above 2.006 at tt, because the twin capacitor is held in reset
+       while the other one charges.
+     - Grounded shields between the C1 and C2 wiring, which leave 0.10 fF.
+     - ``core_residue_gain`` row; residue rows on the extracted core
