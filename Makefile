@@ -62,16 +62,18 @@ demo: rtl
 # Runs outside CI; each writes its summary to doc/records, failures too
 RECORDS := doc/records
 CORNERS := tt_1v80_27c ss_1v62_m20c ff_1v98_85c
+comma := ,
+space := $(empty) $(empty)
 
-extremes: rtl
+extremes: rtl layout
 	mkdir -p $(RECORDS)
-	for corner in $(CORNERS); do \
-		$(SIGNOFF) sim $(CONFIG) extremes --corner $$corner || true; \
-	done 2>&1 | tee $(RECORDS)/extremes.txt
+	$(SIGNOFF) sim $(CONFIG) extremes --corner $(subst $(space),$(comma),$(CORNERS)) \
+		--out $(BUILD)/signoff/extremes 2>&1 | tee $(RECORDS)/extremes.txt
 
-dark-mismatch: rtl
+dark-mismatch: rtl layout
 	mkdir -p $(RECORDS)
-	$(SIGNOFF) sim $(CONFIG) extremes --corner $(TYPICAL) --samples 10 2>&1 | tee $(RECORDS)/dark-mismatch.txt || true
+	$(SIGNOFF) sim $(CONFIG) extremes --corner $(TYPICAL) --samples 10 -j 4 \
+		--out $(BUILD)/signoff/dark_mismatch 2>&1 | tee $(RECORDS)/dark-mismatch.txt
 
 # Every corner, then 20 mismatch samples at ff; fails after the record if a step is wrong
 DRIVERS_FIGURES := steps_checked|wrong_steps|level_errors|parity_overlap_v|parity_gap_ns|d_ns|idd_avg_ua
@@ -124,7 +126,7 @@ crossings: rtl layout
 	for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
 			echo "== $$bench at $$corner"; \
-			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner -j 2 \
+			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner -j 4 \
 				--out $(BUILD)/signoff/crossings || echo "FAILED: $$bench at $$corner"; \
 		done; \
 	done 2>&1 | tee $(RECORDS)/crossings.txt

@@ -173,8 +173,10 @@ Offset and noise above their budgets
    Vt mismatch, and the lvt segments run at gm/Id of about 8), for 6 to 7.6 mV
    in four recorded attempts against about 6 mV. The input noise from 10 kHz
    to 10 MHz is 0.57 mV at tt, 0.42 mV of it from the followers, against
-   0.3 mV. Wider follower segments deeper in weak inversion and longer current
-   sources are the next step; both are listed in ``signoff/pending``.
+   0.3 mV. The followers then went to 2 uA each (see the residue gain notes)
+   and the input pair to 12 um2 a side. The comparator bench gave 6.31 mV of
+   offset sigma over 10 mismatch samples at tt, and comparator_noise 0.44 mV
+   rms, both on the schematic. Both stay in ``signoff/pending``.
 
 Conveyor and bias
 -----------------
