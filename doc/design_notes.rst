@@ -303,22 +303,21 @@ Gain of the unit against IREF over corners
    once the unit's master leaves it headroom at ss.
 
 Residue gain far outside its limit under mismatch
-   The residue bench measures each gain from two time-to-voltage lengths,
-   about 1.2 and 1.7 us. Nominally it gave 2.0048 and 1.9804, but moving a
-   step of the first sequence by 0.3 us moved a trip of the second sequence by
-   10 ns, and under mismatch one sample at tt had a trip 200 ns early. In the
-   CI run of this cut the medians were 2.000, but only 22 of the 60 gain_12
-   values and 11 of the 60 gain_21 values fell inside 2 +-0.3 %, and some ff
-   samples gave gains of 4.9 or below 0, which means a wrong stage sequence. The cause is not found yet. The slow recovery of
-   ``vcas_u`` after each steering turn-on (about 76 fC into 3.3 pF) and the
-   comparator's recovery after long overdrive are the first suspects. Both
-   residue rows stay in ``signoff/pending`` with these figures.
-   Most of it was the bench itself (see "Residue bench measuring its own
-   history" under Benches). With the new bench, the 56 samples of 60 that
-   gave a gain lie within 2 +-0.1 %. Three more were flagged by an earlier
-   order check that mistook a large comparator offset for a missing trip, and
-   ff sample 13 still loses the stage sequence, because latch b sets at trip a
-   of the first stage.
+   The first residue bench measured each gain from two time-to-voltage
+   lengths, about 1.2 and 1.7 us. In the CI run of the first cut the medians
+   were 2.000, but only 22 of the 60 gain_12 values and 11 of the 60 gain_21
+   values fell inside 2 +-0.3 %, and some ff samples gave gains of 4.9 or
+   below 0. Three causes were found. The bench read its own numerics and
+   history (see "Residue bench measuring its own history" under Benches), the
+   parity flip-flop raced (see "Parity flip-flop open on both sides at each
+   edge of b"), and the followers' settling set a systematic gain (see
+   "Residue gain set by the followers' settling after a reset"). With all
+   three fixed, ``signoff sim ... residue --samples 20`` on the extracted core
+   gave gain_12 from 2.0015 to 2.0030 at tt, 2.0008 to 2.0020 at ss and
+   2.0025 to 2.0038 at ff, and gain_21 from 2.0011 to 2.0021, 2.0001 to 2.0018
+   and 2.0018 to 2.0029, with every stage in order. The extraction adds about
+   0.001 to 0.002 to both gains over the schematic, all of it in the trip-b
+   part.
 
 Benches
 -------

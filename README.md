@@ -83,7 +83,7 @@ Two commands do everything on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make demo` | Builds the control logic and converts the sixteen convert16 levels on transistors at the typical corner, then prints the input, the ideal code and the code |
-| `make test` | Runs the tests of the project's own measurement code and then `signoff run signoff/tafslope.toml`, every check and bench at every corner |
+| `make test` | Runs the tests of the project's own measurement code, draws the core, then `signoff run signoff/tafslope_core.toml` (DRC, LVS, extraction and the core's gain) and `signoff run signoff/tafslope.toml` (every bench at every corner, on the extracted core) |
 
 Longer runs outside CI write their summaries to `doc/records`, failures included:
 
@@ -91,7 +91,10 @@ Longer runs outside CI write their summaries to `doc/records`, failures included
 |---|---|
 | `make extremes` | Dark and x = 6 inputs on transistors at every corner |
 | `make dark-mismatch` | Dark input on transistors at typical, ten mismatch samples |
-| `make drivers-sequence` | The drivers' stage-sequence bench at every corner |
+| `make drivers-sequence` | The drivers' stage-sequence bench at every corner and in 20 mismatch samples at ff; fails on any step out of order |
+| `make solver-check` | Two levels on the whole converter at typical with the maximum step at 10 ns and at 5 ns; fails unless the codes agree |
+| `make crossings` | Each block's shortest bench at slow and cold, fast and hot at 1.62 V, and passives against transistors both ways (`benches/crossings.toml`) |
+| `make layout`, `make layout-png` | The core's GDS under `build/layout`, and `doc/layout_core.png` from it |
 
 ## Ports
 
@@ -117,21 +120,23 @@ The logic counts n0, the clock edges of the MSB ramp before its trip, and c1 to 
 
     code = 64(n0 + 1) - 32(c1 - 1) + 16(c2 - 1) - 8(c3 - 1) + 4(c4 - 1) - 2(c5 - 1) + (c6 - 1) - 1 - K
 
-clamped to 0 to 255, with K = 18.
+clamped to 0 to 255, with K = 8. K takes out the 16 LSB of the pedestal and the constant delays, so that a dark input codes a few LSB above 0 at every corner.
 
 ## Verification
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | convert16 | Whole converter, logic in d_cosim, 16 levels at 64x = 8.5 + 15k, typical, as eight parallel ngspice runs | `code_error_lsb` |
-| convert8 | Whole converter, 8 levels at 64x = 5.5 + 35k, every corner | `code_error_lsb` |
+| convert8 | Whole converter, 8 levels at 64x = 5.5 + 35k, every corner, then a dark input and 4 Iref outside the fit | `code_error_lsb`, `dark_code`, `full_scale_code` |
+| supplies | Whole converter at ff, 128.5 LSB with VDDD equal to VDDA and 50 mV above and below it | `supply_shift_lsb` |
+| core_gain | The residue deck in the core's own configuration, on its extraction, nominal | `gain` each way |
 | residue | Core with refmirror, comparator, drivers and bias; three time-to-voltage lengths each way, each measured stage after a stage of fixed length; the nominal run repeats at half the maximum step | `gain_12`, `gain_21`, `gain_step_diff`, `order_errors`, the trip-a and trip-b parts of each gain, and at the shortest and longest stage the overshoots, the level after the trip-a reset, the follower offsets, `vcas_u` and the comparator delays |
 | power | Whole converter, back-to-back conversions at mid-scale | `active_uw` |
 | powerdown | Whole converter with PD high, dark | `idd_na` (VDDA with IREF, plus VDDD), each supply beside it |
 | wake | PD raised inside a conversion and released mid-clock, START 5 us later, against a steady conversion; also an overrange and the conversion after it | `code_shift_lsb`, `overrange_code`, `overrange_shift_lsb`, `unit_settle_us`, `m1_gate_settle_us` |
 | conveyor | Loop broken at M1's gate, zero and full-scale photocurrent | `phase_margin_deg` |
 | startup | Bias from PD release and from a 10 us supply ramp | `settle_us` |
-| unit, comparator, drivers, copy, extremes | Block benches, run while designing | see each deck |
+| unit, comparator, comparator_noise, drivers, copy, extremes, solver_check | Block benches and runs outside CI | see each deck |
 
 The photodiode is a bench model (current source with 5 pF and 1 Gohm), the clock and inputs come through resistors with 1 ns edges, and IREF comes from a source referred to VDDA.
 
@@ -140,9 +145,10 @@ The photodiode is a bench model (current source with 5 pF and 1 Gohm), the clock
 | Folder | Contents |
 |---|---|
 | `analog/` | One SPICE subcircuit per block and the top level |
+| `layout/` | The Magic script that draws the core, and the generator of its picture |
 | `rtl/` | The control logic and its d_cosim wrapper |
 | `benches/` | ngspice benches and the parallel converter bench |
 | `scripts/` | The endpoint-fit code error and the demo printout (Tcl) |
-| `tests/` | Tests of the code error, with their cases |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | Tests of the code error and the code shift, with their cases, and the planted faults |
+| `signoff/` | The sign-off configurations of the macro and the drawn core, their locked limits and the pending list |
 | `doc/` | Design review, design notes and records of runs outside CI |
