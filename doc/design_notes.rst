@@ -244,14 +244,21 @@ Copy linearity under mismatch
 
    1. Mirror area doubled: no clear change.
    2. Diode W 40, L 4 (copy 37.5/4), deeper in weak inversion with twice the
-      area: 0.024 to 0.157 %, but the phase margin fell from 102 to 52 degrees
-      at ss and the copy settled 4.1 us after PD in one sample.
+      area: 0.024 to 0.157 %, with a worst phase margin of 51.9 degrees at ss
+      (49.2 with the mirror as it is), but the copy settled 4.1 us after PD in
+      one sample, against 3.6 us.
    3. Diode W 40, L 2, the same area as now: 0.045 to 0.167 %, and the phase
       margin fell to 35 degrees at ss, below the 45 degree limit.
 
-   Neither reaches 0.1 %, and both spend the margins of binding rows, so the
-   mirror stays at W 10, L 8 (0.11 to 0.48 % with the 15/16 copy). The item
-   stays in ``signoff/pending`` with these figures.
+   Neither reaches 0.1 %, and the second spends most of the 4 us wake budget,
+   so the mirror stays at W 10, L 8 (0.11 to 0.48 % with the 15/16 copy). The
+   item stays in ``signoff/pending`` with these figures.
+
+Phase margin of the conveyor after the switch changes
+   After the conveyor's off-switches went to L = 0.5 and its source switches
+   to W 12, L 0.5, the worst phase margin in the conveyor bench fell from 102
+   to 49.2 degrees (ss, zero input, CI run of this cut). It is still above the
+   45 degree limit, and the drop has not yet been traced to one device.
 
 Integration
 -----------
@@ -355,10 +362,10 @@ Residue bench measuring its own history
    whose stage events are missing or out of order. A comparator with a large
    offset trips before its followers cross, so each trip is looked for from
    the start of its ramp, and the first deck that looked for it after the
-   follower crossing flagged three good samples. A mismatch run costs about
-   95 CPU-seconds at tt and the nominal run twice that, almost all of it in
-   the drivers' switching events, about 300 time points each and 1,300 a
-   stage, so the residue rows take about 100 CPU-minutes of a CI run.
+   follower crossing flagged three good samples. A mismatch run takes about
+   23,000 accepted time points, most of them at the drivers' switching events
+   (about 300 each and 1,300 a stage), and 60 to 95 CPU-seconds depending on
+   the machine's load; the nominal run takes twice that.
 
 Demo stopped by the model row
    ``signoff sim ... convert16`` exits non-zero while the model_agreement row

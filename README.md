@@ -41,38 +41,51 @@ Every block is hand-written SPICE on the sky130A PDK, the control logic is Syste
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tafslope.toml` in CI on this cut (`make test`), on the schematic netlists of all six blocks at the corners named; no block is drawn yet, so no figure is from an extracted layout. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C).
+Every figure in the first table comes from one `.ci/run` of this cut on a clean clone (`make test`). The core is drawn, and every bench lists it, so those figures come from the extracted core (capacitance only) with the other five blocks on their schematics. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C).
 
-| Figure | Limit | Result | Bench and corners | Netlist |
-|---|---|---|---|---|
-| Code error after an endpoint fit, 16 levels | at most 1 LSB | 0.00 LSB | convert16, tt | schematic |
-| Code error after an endpoint fit, 8 levels | at most 2 LSB | 0.00 (tt), 0.57 (ss), 0.57 (ff) LSB | convert8, every corner | schematic (the limit is stated on the extracted core) |
-| Residue gain, C1 to C2 | 2 +-0.3 % | missed: median 2.000, 1.652 to 4.855, 22 of 60 samples inside | residue, 20 samples at every corner | schematic |
-| Residue gain, C2 to C1 | 2 +-0.3 % | missed: median 2.000, -2.266 to 2.288, 11 of 60 samples inside | residue, 20 samples at every corner | schematic |
-| Active power at 1 MHz, photocurrent excluded | at most 60 uW (stretch 30 uW) | 21.6 uW (VDDA 12.57 uA, VDDD 0.41 uA, mid-scale) | power, tt | schematic; the logic is in d_cosim and draws nothing |
-| Power-down current, VDDA with IREF plus VDDD | at most 50 nA | 5.1 nA (VDDA 4.27 nA, VDDD 0.88 nA, IREF pin 0.009 nA) | powerdown, ff | schematic (the limit is stated with the core extracted) |
-| Code shift 5 us after PD released mid-clock | at most 1 LSB | 0 LSB at every corner | wake, every corner | schematic |
-| Code after x = 6, and shift of the next conversion | 255, and at most 1 LSB | 255 and 0 LSB at every corner | wake, every corner | schematic |
-| Unit current within 0.1 % after PD release | 3 us (plan) | 2.72 (tt), 3.95 (ss), 2.88 (ff) us | wake, every corner | schematic |
-| Conveyor phase margin, zero and full-scale input | at least 45 deg | 102.3 deg worst (ss, zero input) | conveyor, every corner | schematic |
-| Bias start-up, PD release and supply ramp | at most 5 us | 0.66 us worst (ss) | startup, every corner | schematic |
-| DNL, INL, missing codes, longest conversion | model rows | not built | model | |
-| Model against transistors | at most 1 LSB | not built | convert16 | |
-| Logic bench, reset test, cycles, flow | logic rows | not built | logic, flow | |
+| Figure | Limit | Extracted core | Bench and corners |
+|---|---|---|---|
+| Code error after an endpoint fit, 16 levels | at most 1 LSB | 0.73 LSB | convert16, tt |
+| Code error after an endpoint fit, 8 levels | at most 2 LSB | 0.86 (tt), 0.86 (ss), 0.57 (ff) LSB | convert8, every corner |
+| Dark code (own row) | 1 to 15 | 5 (tt), 7 (ss), 3 (ff) | convert8, every corner |
+| Code of 4 Iref (own row) | at most 254 | 246 (tt), 251 (ss), 242 (ff) | convert8, every corner |
+| Residue gain, C1 to C2 | 2 +-0.3 % | 2.0008 to 2.0038 over 60 samples | residue, 20 samples at every corner |
+| Residue gain, C2 to C1 | 2 +-0.3 % | 2.0001 to 2.0029 over 60 samples | residue, 20 samples at every corner |
+| Residue gain, core alone, nominal | 2 +-0.3 % | 2.0009 to 2.0029 | core_gain, every corner (core configuration) |
+| Residue gain change at half the step (own row) | at most 0.001 | 0.00033 worst (ss) | residue, nominal, every corner |
+| Active power at 1 MHz, photocurrent excluded | at most 60 uW (stretch 30 uW) | 24.6 uW (VDDA 14.24 uA, VDDD 0.43 uA, mid-scale) | power, tt; the logic is in d_cosim and draws nothing |
+| Power-down current, VDDA with IREF plus VDDD | at most 50 nA | 2.0 nA (VDDA 1.12 nA, VDDD 0.88 nA, IREF pin 0.009 nA) | powerdown, ff |
+| Code shift 5 us after PD released mid-clock | at most 1 LSB | 0 LSB at every corner | wake, every corner |
+| Code after x = 6, and shift of the next conversion | 255, and at most 1 LSB | 255 and 0 LSB at every corner | wake, every corner |
+| Unit current within 0.1 % after PD release | 3 us (plan) | 2.73 (tt), 3.96 (ss), 2.89 (ff) us | wake, every corner |
+| Code shift with VDDD 50 mV above and below VDDA (own row) | at most 1 LSB | 0 LSB | supplies, ff |
+| Conveyor phase margin, zero and full-scale input | at least 45 deg | 49.2 deg worst (ss, zero input) | conveyor, every corner (conveyor and bias only) |
+| Bias start-up, PD release and supply ramp | at most 5 us | 0.66 us worst (ss) | startup, every corner (bias only) |
+| DNL, INL, missing codes, longest conversion | model rows | not built | model |
+| Model against transistors | at most 1 LSB | not built | convert16 |
+| Logic bench, reset test, cycles, flow | logic rows | not built | logic, flow |
 
-CI runs of this cut took 29 minutes on 8 cores, and 32 minutes with `make demo` running beside them. The convert16 and convert8 benches split their levels into pairs, one ngspice run each, because sixteen conversions in one run at the accuracy the trips need take over 15 minutes; convert16's runs shared the cores with every other bench and finished after about 25 minutes of wall time.
+The sixteen-level code error is specified on the schematic. The same levels have not been run with `--schematic` on this cut; the first cut's schematic run gave 0.00 LSB, with the pedestal and gain of that cut.
 
-Figures from block benches run while designing (`signoff sim`, schematic, not part of CI):
+The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in `signoff run signoff/tafslope_core.toml`, which ends SIGNOFF PASS. It measures 242.7 um by 125.9 um (30,547 um2), with 859 fF of extracted wiring capacitance. The capacitors are a 6 by 4 array of 0.75 pF units, the eight of C1 and C2 in a common-centroid block inside a ring of dummies, with grounded shields between the C1 and C2 wiring. The reference unit's segments are interdigitated with dummies, and the followers and the input pair are ABBA rows.
 
-| Figure | Result | Bench |
+![Drawn core](doc/layout_core.png)
+
+That CI run took 36 minutes of wall time on 8 cores.
+
+Figures from block benches and records run outside CI, each on the schematic of the blocks it lists:
+
+| Figure | Result | Bench or record |
 |---|---|---|
-| Unit current on each steering path, spread | 0.002 % at tt | unit |
-| Role-dependent capacitance of C1 or C2 | -0.28 fF at tt (budget 3 fF) | unit |
-| Comparator delay spread over trip levels 0 to 0.75 V | 0.51 / 0.57 / 0.79 ns rising at tt / ss / ff | comparator |
-| Comparator offset sigma, followers included | 6 to 7.6 mV (budget about 6 mV) | comparator, mismatch samples |
-| Comparator input noise, 10 kHz to 10 MHz | 0.57 mV rms at tt (budget 0.3 mV), an estimate from .noise | comparator_noise |
-| Copy error after an endpoint fit | 0.014 / 0.009 / 0.033 % of full scale at tt / ss / ff | copy |
-| Reset one-shot D and pedestal | 30 / 41 / 21 ns and 170 / 227 / 134 ns at tt / ss / ff | drivers |
+| Stage sequence, 64 steps of a conversion | no step out of order at every corner and in 20 samples at ff | drivers (`make drivers-sequence`, doc/records) |
+| Codes at a 10 ns and a 5 ns maximum step | 43 and 194 both times for 40.5 and 200.5 LSB (extracted core) | `make solver-check`, doc/records |
+| Dark and x = 6 inputs | dark 5 to 7 (tt, ss), 3 (ff); x = 6 codes 255 at every corner (extracted core) | `make extremes`, doc/records |
+| Dark input under mismatch | codes 4 to 9 over 10 samples at tt (extracted core) | `make dark-mismatch`, doc/records |
+| Crossings of the ranges | every block works; comparator delay spread 3.9 ns at ss (budget 3 ns) | `make crossings`, doc/records |
+| Comparator offset sigma, followers included | 6.31 mV over 10 samples at tt (budget about 6 mV) | comparator, mismatch samples |
+| Comparator input noise, 10 kHz to 10 MHz | 0.44 mV rms at tt (budget 0.3 mV), an estimate from .noise | comparator_noise |
+| Copy error after an endpoint fit under mismatch | 0.11 to 0.48 % of full scale over 3 samples at tt (budget 0.1 %) | copy |
+| Reset one-shot D | 30.0 / 41.5 / 23.2 ns at tt / ss / ff | drivers |
 
 ## Getting started
 
