@@ -326,6 +326,20 @@ Residue gain far outside its limit under mismatch
    0.001 to 0.002 to both gains over the schematic, all of it in the trip-b
    part.
 
+CI over its CPU budget
+   The first cut's CI run took about 210 CPU-minutes. This cut prints the CPU
+   time of ``.ci/run``; its clean-clone run took 256.5 CPU-minutes, against
+   200. By estimate about 150 of them go to whole-converter conversions,
+   about 2 CPU-minutes each on the extracted core, and about 75 to the 63 runs
+   of the residue rows, both mostly at the drivers' switching events (about
+   300 time points an event). A 20 ns maximum step in the converter benches
+   gave the same codes as 10 ns (solver_check at tt, convert8 at ss) but took
+   as long, so the step stays at 10 ns. The converter bench now runs a quarter
+   as many decks at once as the machine has cores, which stops the four-fold
+   oversubscription of the first cut but does not lower the total. Fewer
+   events per stage in the drivers and a residue deck with fewer sequences are
+   the next steps. The item stays in ``signoff/pending``.
+
 Benches
 -------
 

@@ -232,7 +232,9 @@ cover belongs to a part that is not built yet point at the entry in
        120 minutes; the converter bench's own parallel runs oversubscribed the
        cores.
      - The converter bench runs a quarter as many decks at once as the
-       machine has cores, and ``.ci/run`` prints its CPU time.
+       machine has cores, and ``.ci/run`` prints its CPU time. Not yet met:
+       the clean-clone run of this cut took 256.5 CPU-minutes
+       (``ci-cpu`` in ``signoff/pending``).
      - The CPU time printed by ``.ci/run``
    * - 27
      - serious

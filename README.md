@@ -71,7 +71,7 @@ The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LV
 
 ![Drawn core](doc/layout_core.png)
 
-That CI run took 36 minutes of wall time on 8 cores.
+The CI run that made these figures took 36 minutes of wall time on 8 cores. A second clean-clone run of the same circuits, with the CPU report mended, took 39 minutes and 256.5 CPU-minutes, over the 200 CPU-minutes that a 2-core machine can run in 120 minutes; `signoff/pending` lists it with its causes.
 
 Figures from block benches and records run outside CI, each on the schematic of the blocks it lists:
 
