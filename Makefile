@@ -105,16 +105,10 @@ solver-check: rtl layout
 		echo "solver-check: maximum step $$step s"; \
 		TAFSLOPE_MAX_STEP=$$step TAFSLOPE_JOBS=2 $(SIGNOFF) sim $(CONFIG) solver_check --corner $(TYPICAL) -j 2 \
 			--out $(BUILD)/signoff/solver_check_$$step; \
-		grep -hE '^(level|code)_[0-9]+ = ' \
-			$(BUILD)/signoff/solver_check_$$step/spec/solver_check/$(TYPICAL)/command.log | sed "s/^/step $$step /"; \
 	done; } 2>&1 | tee $(RECORDS)/solver-check.txt
-	@awk '$$1 == "step" && $$3 ~ /^code_/ { codes[$$3] = codes[$$3] " " $$5; count[$$2]++ } \
-		END { bad = 0; steps = 0; \
-			for (step in count) { steps++; if (count[step] != 2) bad = 1 } \
-			if (steps != split("$(SOLVER_STEPS)", wanted, " ")) bad = 1; \
-			for (name in codes) { split(codes[name], list, " "); for (i in list) if (list[i] != list[1]) bad = 1 } \
-			print (bad ? "solver-check: FAIL, the codes differ or are missing" : "solver-check: the codes agree at every step"); \
-			exit bad }' $(RECORDS)/solver-check.txt > $(BUILD)/solver-check.verdict; status=$$?; \
+	tclsh scripts/solver_check.tcl $(foreach step,$(SOLVER_STEPS),$(step) \
+		$(BUILD)/signoff/solver_check_$(step)/spec/solver_check/$(TYPICAL)/command.log) \
+		> $(BUILD)/solver-check.verdict 2>&1; status=$$?; \
 		cat $(BUILD)/solver-check.verdict | tee -a $(RECORDS)/solver-check.txt; exit $$status
 
 # Each block's shortest bench at the crossings of the ranges, on the same cells

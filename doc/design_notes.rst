@@ -343,6 +343,29 @@ CI over its CPU budget
 Benches
 -------
 
+Noise bench without its vectors
+   ``comparator_noise`` saved only ``v(out)`` for its DC search, and the
+   ``.noise`` run that followed then had no data ("no data saved for Noise
+   analysis"), so the bench printed no figure. It now saves everything before
+   the noise run, and gave 0.44 mV rms at tt.
+
+Extremes deck without a maximum step
+   The converter readout takes its maximum step from ``max_step``, which the
+   converter bench sets, but the extremes deck includes the same readout and
+   did not set it. It now sets 10 ns, as the converter bench does.
+
+CPU time printed as zero
+   ``.ci/run`` first piped ``times`` into awk. A pipeline runs ``times`` in a
+   subshell, whose counters start at zero, so the first clean-clone run
+   printed 0.0 minutes. ``times`` now writes a file in the main shell, and the
+   next run printed 256.5 minutes.
+
+Solver check judged in make
+   ``make solver-check`` first compared its codes with an inline awk script, a
+   second copy of the comparison in ``scripts/code_error.tcl``. It now calls
+   ``scripts/solver_check.tcl``, which reads each run log and takes the largest
+   shift with the tested procedures.
+
 Active power never measured in the first CI run
    ``.meas ... param='{vdd}*(...)'`` failed in ngspice, so the power row had no
    value. The expression now names ``vdd`` without braces; the next run gave

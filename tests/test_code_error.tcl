@@ -105,6 +105,29 @@ test shift-garbled "a word for a code is refused" -body {
     code_error::largest_shift {10 20} {10 x}
 } -returnCodes error -match glob -result "*not a code*"
 
+# Solver check over whole run logs
+set solver [file join [file dirname [info script]] .. scripts solver_check.tcl]
+
+test solver-agree "equal codes at two steps pass" -body {
+    exec tclsh $solver 10e-9 [file join $cases good.log] 5e-9 [file join $cases good.log]
+} -match glob -result "*codes agree*"
+
+test solver-shift "a code one apart fails" -body {
+    exec tclsh $solver 10e-9 [file join $cases good.log] 5e-9 [file join $cases shifted.log]
+} -returnCodes error -match glob -result "*moved by 1*"
+
+test solver-shift-first "the shifted run first fails too" -body {
+    exec tclsh $solver 10e-9 [file join $cases shifted.log] 5e-9 [file join $cases good.log]
+} -returnCodes error -match glob -result "*moved by 1*"
+
+test solver-one-run "a single run is refused" -body {
+    exec tclsh $solver 10e-9 [file join $cases good.log]
+} -returnCodes error -match glob -result "*usage*"
+
+test solver-gap "a log with a missing code fails" -body {
+    exec tclsh $solver 10e-9 [file join $cases good.log] 5e-9 [file join $cases gap.log]
+} -returnCodes error -match glob -result "*code_1 is missing*"
+
 # Summary line
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
