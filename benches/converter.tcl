@@ -6,12 +6,13 @@
 # error after an endpoint fit. -ends also converts a dark input and 4 Iref,
 # outside the fit. -vddd converts the same levels again with VDDD moved by
 # each offset in volts from VDDA, and prints the largest code shift. The
-# levels are split into pairs, one ngspice run each from power-up.
+# conversions run back to back in groups of up to five, one ngspice run each
+# from power-up.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts code_error.tcl]
 
-set group_size 2
+set group_most 5
 # signoff already runs benches side by side on every core, so take a quarter of them
 if {[info exists env(TAFSLOPE_JOBS)]} {
     set parallel $env(TAFSLOPE_JOBS)
@@ -19,7 +20,8 @@ if {[info exists env(TAFSLOPE_JOBS)]} {
     set parallel [expr {max(1, [exec nproc] / 4)}]
 }
 set t0 12e-6
-set period 50e-6
+# a conversion takes at most 47 clock periods, and each one waits 6 us for its START
+set longest 60e-6
 set max_step [expr {[info exists env(TAFSLOPE_MAX_STEP)] ? $env(TAFSLOPE_MAX_STEP) : 10e-9}]
 
 proc fail {message} {
@@ -104,40 +106,87 @@ if {$offset_lines != 1} {
     fail "benches/rig.spice must set vddd_offset once, not $offset_lines times"
 }
 set rig [join $rig \n]
-set readout [read_text [file join $root benches readout.spice]]
+set sequence [read_text [file join $root benches sequence.spice]]
 
-# Collect the groups: the fitted levels in pairs, the ends, each VDDD offset
+# Readout: stop after the last DONE, then take each code 50 ns after its DONE edge
+set readout {.control
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done) v(index)
+stop when v(index) > @LAST@
+tran 5n $&tstop 0 $&max_step
+compose level_list values @LEVELS@
+let half = vdd/2
+let k = 0
+while k < levels
+  let rise = k + 1
+  let t_done = -1
+  meas tran t_done when v(done)=$&half rise=$&rise td=$&t0
+  let level = level_list[k]
+  let code = -1
+  let valid = 0
+  if t_done > 0
+    let valid = 1
+    let at = t_done + 50n
+    meas tran b0 find v(code0) at=$&at
+    meas tran b1 find v(code1) at=$&at
+    meas tran b2 find v(code2) at=$&at
+    meas tran b3 find v(code3) at=$&at
+    meas tran b4 find v(code4) at=$&at
+    meas tran b5 find v(code5) at=$&at
+    meas tran b6 find v(code6) at=$&at
+    meas tran b7 find v(code7) at=$&at
+    let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)
+    let code = code + 16*(b4 gt half) + 32*(b5 gt half) + 64*(b6 gt half) + 128*(b7 gt half)
+  end
+  echo level_$&k = $&level
+  echo code_$&k = $&code
+  echo done_$&k = $&valid
+  let k = k + 1
+end
+.endc}
+
+# Collect the conversions of each VDDD offset: the fitted levels, then the ends
 set levels {}
 for {set k 0} {$k < $count} {incr k} {
     lappend levels [expr {$first + $step * $k}]
 }
 set plan {}
 foreach offset [concat 0 $offsets] {
-    for {set start 0} {$start < $count} {incr start $group_size} {
-        lappend plan [list fit $offset [lrange $levels $start [expr {$start + $group_size - 1}]]]
+    set conversions {}
+    foreach level $levels {
+        lappend conversions [list fit $level]
     }
-}
-if {$ends} {
-    lappend plan [list ends 0 {0 256}]
+    if {$ends && $offset == 0} {
+        lappend conversions [list ends 0] [list ends 256]
+    }
+
+    # Split them into groups of nearly equal size
+    set number [expr {int(ceil([llength $conversions] / double($group_most)))}]
+    set start 0
+    for {set group 0} {$group < $number} {incr group} {
+        set size [expr {([llength $conversions] - $start) / ($number - $group)}]
+        lappend plan [list $offset [lrange $conversions $start [expr {$start + $size - 1}]]]
+        incr start $size
+    }
 }
 
 # Write one deck for each group
 set groups {}
 foreach entry $plan {
-    lassign $entry role offset group_levels
+    lassign $entry offset conversions
     set folder [file join $env(SIGNOFF_DIR) group[llength $groups]]
     file mkdir $folder
 
-    set pwl "iph pdin 0 pwl(0 0"
-    set previous 0
-    set index 0
-    foreach level $group_levels {
-        set current [expr {0.5e-6 * $level / 64}]
-        append pwl "\n+ [expr {$t0 + $index * $period - 4e-6}] $previous [expr {$t0 + $index * $period - 3.9e-6}] $current"
-        set previous $current
-        incr index
+    # Photocurrent of each level, chosen by the count of finished conversions
+    set group_levels {}
+    foreach conversion $conversions {
+        lappend group_levels [lindex $conversion 1]
     }
-    append pwl ")"
+    set choice "[expr {0.5e-6 * [lindex $group_levels end] / 64}]"
+    for {set index [expr {[llength $group_levels] - 2}]} {$index >= 0} {incr index -1} {
+        set current [expr {0.5e-6 * [lindex $group_levels $index] / 64}]
+        set choice "v(index) < [expr {$index + 0.5}] ? $current : $choice"
+    }
+    set tstop [expr {$t0 + [llength $group_levels] * $longest}]
 
     set deck [open [file join $folder run.sp] w]
     puts $deck "* tafslope converter group [llength $groups]"
@@ -146,20 +195,17 @@ foreach entry $plan {
     puts $deck $top
     puts $deck $rig
     puts $deck ".param vddd_offset=$offset"
-    puts $deck ".param t0=$t0 period=$period levels=[llength $group_levels] first=[lindex $group_levels 0]"
-    puts $deck ".param step=[expr {[llength $group_levels] > 1 ? [lindex $group_levels 1] - [lindex $group_levels 0] : 0}]"
-    puts $deck ".csparam t0={t0}\n.csparam period={period}\n.csparam vdd={vdd}\n.csparam levels={levels}"
-    puts $deck ".csparam first={first}\n.csparam step={step}\n.csparam tstop={t0+levels*period}"
-    puts $deck ".csparam max_step=$max_step"
+    puts $deck ".param t0=$t0"
+    puts $deck ".csparam t0={t0}\n.csparam vdd={vdd}\n.csparam levels=[llength $group_levels]"
+    puts $deck ".csparam tstop=$tstop\n.csparam max_step=$max_step"
     puts $deck "cpd pdin 0 5p\nrpd pdin 0 1g"
-    puts $deck $pwl
-    puts $deck "vstart start_src 0 pulse(0 {vdd} {t0+0.2u} 1n 1n 1u {period})"
-    puts $deck "rstart start_src start 1k\ncstart start 0 20f"
+    puts $deck "biph pdin 0 i = $choice"
     puts $deck "vpd pd_src 0 0\nrpd_in pd_src pd 1k\ncpd_in pd 0 20f"
-    puts $deck $readout
+    puts $deck $sequence
+    puts $deck [string map [list @LEVELS@ $group_levels @LAST@ [expr {[llength $group_levels] - 0.5}]] $readout]
     puts $deck ".end"
     close $deck
-    lappend groups [list $folder $role $offset $group_levels]
+    lappend groups [list $folder $offset $conversions]
 }
 # Run the decks, a few at a time, one thread each
 set running {}
@@ -205,7 +251,7 @@ if {[llength $failures] > 0} {
 # Gather the codes of each group in order
 set codes [dict create]
 foreach group $groups {
-    lassign $group folder role offset group_levels
+    lassign $group folder offset conversions
     set log [file join $folder run.log]
     set text [read_text $log]
     if {[regexp -line {^(Error|.*simulation\(s\) aborted).*$} $text line]} {
@@ -214,10 +260,14 @@ foreach group $groups {
     if {[catch {code_error::read_log $log} columns]} {
         fail "[file tail $folder]: $columns"
     }
-    if {[llength [dict get $columns code]] != [llength $group_levels]} {
-        fail "[file tail $folder]: [llength [dict get $columns code]] codes for [llength $group_levels] levels"
+    if {[llength [dict get $columns code]] != [llength $conversions]} {
+        fail "[file tail $folder]: [llength [dict get $columns code]] codes for [llength $conversions] levels"
     }
-    foreach level $group_levels code [dict get $columns code] done [dict get $columns done] {
+    foreach conversion $conversions level [dict get $columns level] code [dict get $columns code] done [dict get $columns done] {
+        lassign $conversion role wanted
+        if {$level != $wanted} {
+            fail "[file tail $folder]: level $level read where $wanted was converted"
+        }
         if {$done != 1} {
             fail "[file tail $folder]: no DONE at level $level"
         }

@@ -165,6 +165,9 @@ let passes = 1
 if mismatch eq 0
   let passes = 2
 end
+if $?no_step_check
+  let passes = 1
+end
 let errors = vector(2)
 let pass = 0
 while pass < passes
