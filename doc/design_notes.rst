@@ -274,9 +274,9 @@ Wrong stage sequence with long time steps
 
 Convert16 too slow for CI as one run
    Sixteen conversions take about 800 us of transient, over 15 minutes in one
-   ngspice run at that accuracy. The convert16 and convert8 benches now split
-   their levels into pairs, one ngspice run each from power-up, run in
-   parallel by ``benches/converter.tcl``.
+   ngspice run at that accuracy. The convert16 and convert8 benches split
+   their levels into groups of up to five, one ngspice run each from power-up,
+   run in parallel by ``benches/converter.tcl``.
 
 Dark code spread over corners
    The pedestal was the unit into C1 for an RC one-shot of 134 ns at ff and
@@ -327,18 +327,42 @@ Residue gain far outside its limit under mismatch
    part.
 
 CI over its CPU budget
-   The first cut's CI run took about 210 CPU-minutes. This cut prints the CPU
-   time of ``.ci/run``; its clean-clone run took 256.5 CPU-minutes, against
-   200. By estimate about 150 of them go to whole-converter conversions,
-   about 2 CPU-minutes each on the extracted core, and about 75 to the 63 runs
-   of the residue rows, both mostly at the drivers' switching events (about
-   300 time points an event). A 20 ns maximum step in the converter benches
-   gave the same codes as 10 ns (solver_check at tt, convert8 at ss) but took
-   as long, so the step stays at 10 ns. The converter bench now runs a quarter
-   as many decks at once as the machine has cores, which stops the four-fold
-   oversubscription of the first cut but does not lower the total. Fewer
-   events per stage in the drivers and a residue deck with fewer sequences are
-   the next steps. The item stays in ``signoff/pending``.
+   The first cut's CI run took about 210 CPU-minutes. The drawn core's cut
+   printed the CPU time of ``.ci/run`` for the first time, 256.5 CPU-minutes
+   against 200. Single runs measured on this machine put about half of it in
+   the 63 runs of the residue rows (80 to 130 CPU-seconds a mismatch run,
+   depending on how many other runs share the machine) and most of the rest
+   in whole-converter conversions. Nearly all the time points of both lie at
+   the drivers' switching events: a trip-b cascade flips about 60 nodes in
+   4 ns at steps of about 10 ps, and a residue run spends 87 % of its 23,000
+   points in such clusters. The attempts so far:
+
+   1. A 20 ns maximum step in the converter benches (first cut's benches).
+      The codes of solver_check and of convert8 at ss held, but the runs took
+      as long, so the step stayed at 10 ns. With back-to-back conversions a
+      20 ns step moved three of the thirty convert8 codes by one (5.5 LSB at
+      tt, 110.5 and 250.5 LSB at ss), so it is not used.
+   2. Back-to-back conversions. Each converter run now converts up to five
+      levels, and each START follows the last DONE by 4 us, the same settling
+      time the photocurrent had before, so the idle tail of every 50 us slot,
+      the tail after the last DONE (the run stops there) and three of every
+      five power-ups are gone. A two-level run fell from 38,580 to 35,252
+      time points, and convert8 at three corners from 15 runs to 6 (34.8
+      CPU-minutes with three runs sharing the machine). Every convert8 code
+      stayed as it was. The core's own gain bench now runs the residue deck
+      once, without its half-step pass, which the macro's residue rows keep.
+   3. Device bypass (``.options bypass=1``) took a quarter off a residue run
+      and a converter run, but it moved the code of 40.5 LSB at tt from 43 to
+      44 and gain_21 of a mismatch sample by 0.0003, so it is not used.
+   4. A residue deck of three sequences, each with two stages of one length,
+      would cost a third less, but stage 2 then follows a stage 1 of its own
+      length and gain_21 read 0.0006 to 0.002 low in seven samples at tt (see
+      "Residue bench measuring its own history"), so the deck keeps five.
+   5. A clock made of a smooth tanh edge in place of the pulse source, to
+      spare the solver its restarts at the pulse's corners, made a run slower.
+
+   The budget stays unmet in ``signoff/pending``. What remains is the number
+   of nodes that the drivers flip at each event.
 
 Benches
 -------
