@@ -10,7 +10,7 @@ TYPICAL  := tt_1v80_27c
 LAYOUT   := $(BUILD)/layout/tafslope_core.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch drivers-sequence solver-check crossings clean
+.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch drivers-sequence solver-check crossings model-sweep logic clean
 
 all: rtl layout
 
@@ -43,6 +43,7 @@ layout-png: $(LAYOUT)
 
 unit-test:
 	tclsh tests/test_code_error.tcl
+	tclsh tests/test_linearity.tcl
 
 CORE_CONFIG := signoff/tafslope_core.toml
 
@@ -124,6 +125,15 @@ crossings: rtl layout
 				--out $(BUILD)/signoff/crossings || echo "FAILED: $$bench at $$corner"; \
 		done; \
 	done 2>&1 | tee $(RECORDS)/crossings.txt
+
+# The real-number model from 0 to 4.1 Iref in steps of 1/16 LSB, and its linearity
+PARAMS ?= tests/cases/model/typical.params
+model-sweep:
+	tclsh model/sweep.tcl $(PARAMS) $(BUILD)/model
+
+# Self-checking testbench of the control logic around the model, in Icarus
+logic:
+	tclsh tests/logic/run.tcl
 
 clean:
 	rm -rf $(BUILD)

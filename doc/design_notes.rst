@@ -464,3 +464,37 @@ Residue figures that move with the layout
    the schematic. The same deck with gear integration at reltol 1e-5 gives the
    figures quoted above. The extracted core should be judged with the residue
    deck that converges.
+
+Model and logic testbench
+-------------------------
+
+Comparator offset across a stage
+   The offset does not cancel inside a residue stage. Y stops at X's level plus
+   the offset at trip a, and X then ramps back to Y's level less the offset,
+   so the stage lasts offset times C/Iref longer or shorter, with a sign that
+   follows the parity. The six stages add up to 63 times that time against 64
+   times in the MSB ramp, which leaves 1/64 of the offset in the code. A
+   comparator that already reads tripped when the MSB ramp is enabled loses
+   the MSB part but keeps the stages' part. With -60 mV of offset (more than
+   the 41.7 mV pedestal) the model codes a dark input 15, not 0, and the logic
+   testbench first expected the clamp. Its equation now carries both terms. A
+   dark code well above its neighbours under mismatch therefore points to an
+   offset beyond the pedestal.
+
+Stray code at the start of the sweep
+   With the plan's 0.44 mV of comparator noise, the conversion at 0 LSB coded
+   9 and the rest of the first LSB coded 10 and 11, so the first fit took code
+   10 as a whole code although the sweep never crossed its lower transition. The endpoint fit
+   tilted, and INL read 0.68 LSB (seed 2). The fit now starts and ends at
+   transitions with 1 LSB of sweep or more beyond them, and the same run reads
+   0.46 LSB. Missing codes are still counted between the lowest and highest
+   codes, so a missing code at either end is not hidden.
+
+DNL of a noisy sweep
+   The sweep converts once a step, 16 steps a LSB, so each transition level
+   is found from a few conversions near it. With the typed-in typical
+   parameters the model gives 0.055 LSB of DNL and 0.074 LSB of INL without
+   noise, but 0.30 to 0.46 LSB of DNL and 0.32 to 0.46 LSB of INL over seeds 1
+   to 3 with 0.44 mV of noise. Almost all of the spread is the comparator
+   noise sampled by single conversions, and it leaves little margin on the
+   0.5 LSB limit and misses the 0.3 LSB stretch row in two seeds of three.

@@ -1,0 +1,58 @@
+# tafslope model sweep and its linearity
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts linearity.tcl]
+
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    puts stderr "usage: tclsh model/sweep.tcl PARAMS_FILE \[WORK_DIR\]"
+    exit 2
+}
+set params [file normalize [lindex $argv 0]]
+if {[llength $argv] == 2} {
+    set work [file normalize [lindex $argv 1]]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set work $env(SIGNOFF_DIR)
+} else {
+    set work [file join $root build model]
+}
+file mkdir $work
+set image [file join $work sweep.vvp]
+set sweep [file join $work sweep.txt]
+file delete -force $image $sweep
+
+# Compile the control logic with the model and its sweep bench
+puts "sweep: compiling into $work"
+set sources [list [file join $root rtl tafslope_ctrl.sv] [file join $root model tafslope_model.sv] \
+    [file join $root model tafslope_sweep_tb.sv]]
+if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
+    # Icarus prints its "sorry" notes on stderr, so only a missing image fails
+    if {![file exists $image]} {
+        puts stderr "sweep: iverilog failed\n$message"
+        exit 1
+    }
+}
+
+# Run the sweep
+puts "sweep: parameters from $params"
+if {[catch {exec vvp -n $image +params=$params +out=$sweep >@stdout 2>@stderr} message]} {
+    puts stderr "sweep: vvp failed: $message"
+    exit 1
+}
+
+# Figures
+if {[catch {
+    set data [linearity::read_sweep $sweep]
+    set result [linearity::figures [dict get $data inputs] [dict get $data codes]]
+    set longest [linearity::cycles_max [dict get $data cycles]]
+} message]} {
+    puts stderr "sweep: $message"
+    exit 1
+}
+puts "conversions = [llength [dict get $data codes]]"
+puts "codes_fitted = [expr {[dict get $result top] - [dict get $result bottom] + 1}]"
+puts [format "dnl_lsb = %.4f" [expr {abs([dict get $result dnl])}]]
+puts "dnl_code = [dict get $result dnl_code]"
+puts [format "inl_lsb = %.4f" [expr {abs([dict get $result inl])}]]
+puts "inl_code = [dict get $result inl_code]"
+puts "missing_codes = [dict get $result missing]"
+puts "cycles_max = $longest"

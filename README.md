@@ -4,7 +4,7 @@ tafslope is an 8-bit current-mode time-domain successive-approximation ADC, buil
 
 The conversion is time-domain residue doubling. A 1 MHz clock is counted dual-slope style for the two MSBs. Each of the six further bits turns the residue time into a voltage on one capacitor and back into time on its matched twin, then back again on the first, so the residue time doubles with a gain of 1 + C_Y/C_X and one reference unit does every ramp. The residue sign alternates between stages and the control logic corrects it, and an extra clock period in every time-to-voltage step (the 1+epsilon cycle) keeps small residues off zero. A pedestal of Iref/4 rides on the photocurrent copy for the one-clock sample, so a dark input still has a real comparator crossing.
 
-Every block is hand-written SPICE on the sky130A PDK, the control logic is SystemVerilog co-simulated in ngspice through Verilator and d_cosim, and the whole converter converts on transistors. The core, which holds every device whose matching sets the accuracy, is drawn in Magic by one script and every bench runs on its extraction. The model, the logic testbench and flow are not built yet; `signoff/pending` lists them.
+Every block is hand-written SPICE on the sky130A PDK, the control logic is SystemVerilog co-simulated in ngspice through Verilator and d_cosim, and the whole converter converts on transistors. The core, which holds every device whose matching sets the accuracy, is drawn in Magic by one script and every bench runs on its extraction. The real-number model and the logic testbench run in Icarus Verilog. The model still takes typed-in parameters, because the block runs that feed it and the logic flow are not built yet; `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -63,7 +63,7 @@ Every figure in the first table comes from one `.ci/run` of this cut on a clean 
 | Bias start-up, PD release and supply ramp | at most 5 us | 0.66 us worst (ss) | startup, every corner (bias only) |
 | DNL, INL, missing codes, longest conversion | model rows | not built | model |
 | Model against transistors | at most 1 LSB | not built | convert16 |
-| Logic bench, reset test, cycles, flow | logic rows | not built | logic, flow |
+| Logic flow | flow rows | not built | flow |
 
 The sixteen-level code error is specified on the schematic. The same levels have not been run with `--schematic` on this cut; the first cut's schematic run gave 0.00 LSB, with the pedestal and gain of that cut.
 
@@ -86,6 +86,8 @@ Figures from block benches and records run outside CI, each on the schematic of 
 | Comparator input noise, 10 kHz to 10 MHz | 0.44 mV rms at tt (budget 0.3 mV), an estimate from .noise | comparator_noise |
 | Copy error after an endpoint fit under mismatch | 0.11 to 0.48 % of full scale over 3 samples at tt (budget 0.1 %) | copy |
 | Reset one-shot D | 30.0 / 41.5 / 23.2 ns at tt / ss / ff | drivers |
+| Model sweep, typed-in typical parameters with 0.44 mV of comparator noise | DNL 0.46 LSB, INL 0.37 LSB, no missing code, 47 cycles at most (seed 1); DNL 0.30 to 0.46 and INL 0.32 to 0.46 LSB over seeds 1 to 3; 0.055 and 0.074 LSB without noise | `make model-sweep` (model only) |
+| Logic testbench | 0 failures, 0 unknown bits after reset, 40 cycles at most | `make logic`, the `logic` bench (RTL and model) |
 
 ## Getting started
 
@@ -108,6 +110,8 @@ Longer runs outside CI write their summaries to `doc/records`, failures included
 | `make solver-check` | Two levels on the whole converter at typical with the maximum step at 10 ns and at 5 ns; fails unless the codes agree |
 | `make crossings` | Each block's shortest bench at slow and cold, fast and hot at 1.62 V, and passives against transistors both ways (`benches/crossings.toml`) |
 | `make layout`, `make layout-png` | The core's GDS under `build/layout`, and `doc/layout_core.png` from it |
+| `make model-sweep` | The model from 0 to 4.1 Iref in steps of 1/16 LSB, one conversion a step, then its DNL, INL, missing codes and longest conversion (`PARAMS=FILE` names the parameters, `tests/cases/model/typical.params` by default) |
+| `make logic` | The logic testbench, as the `logic` bench runs it |
 
 ## Ports
 
@@ -149,9 +153,25 @@ clamped to 0 to 255, with K = 8. K takes out the 16 LSB of the pedestal and the 
 | wake | PD raised inside a conversion and released mid-clock, START 5 us later, against a steady conversion; also an overrange and the conversion after it | `code_shift_lsb`, `overrange_code`, `overrange_shift_lsb`, `unit_settle_us`, `m1_gate_settle_us` |
 | conveyor | Loop broken at M1's gate, zero and full-scale photocurrent | `phase_margin_deg` |
 | startup | Bias from PD release and from a 10 us supply ramp | `settle_us` |
+| logic | `rtl/tafslope_ctrl.sv` itself around the real-number model in Icarus, with the cases below, each judged against the code equation | `failures`, `reset_unknowns`, `cycles_max` |
 | unit, comparator, comparator_noise, drivers, copy, extremes, solver_check | Block benches and runs outside CI | see each deck |
 
 The photodiode is a bench model (current source with 5 pF and 1 Gohm), the clock and inputs come through resistors with 1 ns edges, and IREF comes from a source referred to VDDA.
+
+The logic testbench runs with `tests/cases/logic/quiet.params`, the typical parameters without noise, so that every code can be held to the equation of the Code section. A code passes if it lies no more than 0.25 LSB below the equation's value or 1.25 LSB above it, because the last residue adds between 0 and 1 LSB. The equation counts the MSB ramp from D after its edge, 21 (D - 3 td) for the six stages and 1/64 of the comparator offset, or the whole offset term when the comparator already reads tripped at the MSB enable. The bench prints `failures`, `reset_unknowns` (output bits unknown or floating in and after reset) and `cycles_max` (clock edges from the first that sees START to DONE).
+
+| Case | Expected |
+|---|---|
+| Reset asserted between clock edges, then released | reset values at once, no unknown bit |
+| Dark input, eight levels back to back | the equation |
+| 4.3 Iref, then 6 Iref | 255 by the clamp, then 255 by the MSB time-out within 60 cycles, then a correct code |
+| Offset of -60 mV and +20 mV, dark | the MSB ramp ends at its enable with -60 mV, and both codes follow the equation |
+| MSB trip and stage 1 trip b 50 ps before and after a clock edge | the trip on the intended side, the equation, and codes within 1 of each other |
+| START held high over four conversions, the input changed at each DONE | the equation each time, at most one conversion after START falls, then idle |
+| START pulsed during a conversion | one conversion only |
+| PD and RST_N inside a conversion | no DONE, the analog state held, then a correct code |
+
+The model sweep converts once at every step of 1/16 LSB from 0 to 4.1 Iref. `scripts/linearity.tcl` takes each code's width as its count times the step, which is the code-density method for a linear ramp, and fits the line through the first and last transitions that lie 1 LSB or more inside the sweep. A code from 1 to 254 that never occurs between the lowest and the highest code counts as missing.
 
 ## Files
 
@@ -160,8 +180,9 @@ The photodiode is a bench model (current source with 5 pF and 1 Gohm), the clock
 | `analog/` | One SPICE subcircuit per block and the top level |
 | `layout/` | The Magic script that draws the core, and the generator of its picture |
 | `rtl/` | The control logic and its d_cosim wrapper |
+| `model/` | The real-number model, its sweep bench and the script that runs the sweep |
 | `benches/` | ngspice benches and the parallel converter bench |
-| `scripts/` | The endpoint-fit code error and the demo printout (Tcl) |
-| `tests/` | Tests of the code error and the code shift, with their cases, and the planted faults |
+| `scripts/` | The endpoint-fit code error, the linearity of a model sweep and the demo printout (Tcl) |
+| `tests/` | Tests of the code error, the code shift and the linearity, with their cases, the logic testbench and the planted faults |
 | `signoff/` | The sign-off configurations of the macro and the drawn core, their locked limits and the pending list |
 | `doc/` | Design review, design notes and records of runs outside CI |
