@@ -4,10 +4,8 @@
 
 module tafslope_sweep_tb;
 
-    localparam real PERIOD_NS  = 1000.0;
-    localparam real STEP_LSB   = 1.0 / 16.0;
-    localparam real TOP_LSB    = 4.1 * 64.0;
-    localparam int  TIMEOUT    = 100;
+    localparam real PERIOD_NS = 1000.0;
+    localparam int  TIMEOUT   = 100;
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'b0;
@@ -34,8 +32,14 @@ module tafslope_sweep_tb;
     initial begin
         string  path;
         integer out, first_edge, cycles, count, steps;
-        real    input_lsb;
+        real    input_lsb, first_lsb, step_lsb, last_lsb;
         bit     finished;
+
+        // Levels, 0 to 4.1 Iref in steps of 1/16 LSB unless given
+        if (!$value$plusargs("first_lsb=%f", first_lsb)) first_lsb = 0.0;
+        if (!$value$plusargs("step_lsb=%f", step_lsb))   step_lsb  = 1.0 / 16.0;
+        if (!$value$plusargs("last_lsb=%f", last_lsb))   last_lsb  = 4.1 * 64.0;
+        if (step_lsb <= 0.0 || last_lsb < first_lsb) $fatal(1, "sweep: the step must be positive and the last level above the first");
 
         if (!$value$plusargs("out=%s", path)) $fatal(1, "sweep: no +out=FILE");
         out = $fopen(path, "w");
@@ -48,9 +52,9 @@ module tafslope_sweep_tb;
         repeat (2) @(negedge clk);
 
         // Convert each level once, START pulsed for one clock right after the last DONE
-        steps = $rtoi(TOP_LSB / STEP_LSB + 0.5);
+        steps = $rtoi((last_lsb - first_lsb) / step_lsb + 1.0e-6);
         for (count = 0; count <= steps; count++) begin
-            input_lsb = count * STEP_LSB;
+            input_lsb = first_lsb + count * step_lsb;
             iph = input_lsb * model.lsb;
             @(negedge clk);
             start = 1'b1;

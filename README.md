@@ -171,7 +171,7 @@ The logic testbench runs with `tests/cases/logic/quiet.params`, the typical para
 | START pulsed during a conversion | one conversion only |
 | PD and RST_N inside a conversion | no DONE, the analog state held, then a correct code |
 
-The model sweep converts once at every step of 1/16 LSB from 0 to 4.1 Iref. `scripts/linearity.tcl` takes each code's width as its count times the step, which is the code-density method for a linear ramp, and fits the line through the first and last transitions that lie 1 LSB or more inside the sweep. A code from 1 to 254 that never occurs between the lowest and the highest code counts as missing.
+The model sweep converts once at every step of 1/16 LSB from 0 to 4.1 Iref. `scripts/linearity.tcl` takes each code's width as its count times the step, which is the code-density method for a linear ramp, and fits the line through the first and last transitions that lie 1 LSB or more inside the sweep. A code from 1 to 254 that never occurs between the lowest and the highest code counts as missing. The sweep bench (`model/tafslope_sweep_tb.sv`) also takes `+first_lsb`, `+step_lsb` and `+last_lsb` for other levels, and `+seed` for the comparator noise (1 by default).
 
 ## Files
 
