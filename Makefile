@@ -10,7 +10,7 @@ TYPICAL  := tt_1v80_27c
 LAYOUT   := $(BUILD)/layout/tafslope_core.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch drivers-sequence solver-check crossings clean
+.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch drivers-sequence solver-check crossings flow clean
 
 all: rtl layout
 
@@ -124,6 +124,10 @@ crossings: rtl layout
 				--out $(BUILD)/signoff/crossings || echo "FAILED: $$bench at $$corner"; \
 		done; \
 	done 2>&1 | tee $(RECORDS)/crossings.txt
+
+# Control logic through the OpenROAD flow, into build/flow
+flow:
+	tclsh flow/flow.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -464,3 +464,35 @@ Residue figures that move with the layout
    the schematic. The same deck with gear integration at reltol 1e-5 gives the
    figures quoted above. The extracted core should be judged with the residue
    deck that converges.
+
+Control logic flow
+------------------
+
+``make flow`` (``tclsh flow/flow.tcl``) takes ``tafslope_ctrl`` through the
+stock OpenROAD flow on sky130_fd_sc_hd in ``build/flow`` and prints the
+figures of the ``flow`` bench. These traps were met on the way.
+
+Slack of each corner not in the flow's reports
+   With ``CORNERS = slow fast`` the final report gives one worst setup and one
+   worst hold slack over both corners, and ``report_worst_slack`` in this
+   OpenROAD takes no ``-corner`` (STA-0562). ``flow/corner_slack.tcl`` runs as
+   ``POST_FINAL_REPORT_TCL``, after the routed parasitics are read, and writes
+   the worst path of each corner to ``6_corner_slack.rpt``.
+
+Synchroniser inputs left untimed
+   With ``set_max_delay`` alone on ``rst_n``, ``start``, ``pd`` and ``trip``,
+   ``check_setup`` found the three first synchroniser registers unconstrained,
+   although the reset's recovery path was timed. A zero input delay on
+   ``clk`` makes every path start from the clock, so the 10 ns bound now
+   applies to all four inputs. Their hold checks are false paths.
+
+Liberty corners
+   The kit has no fast library at 1.98 V. The fast corner is
+   ``ff_n40C_1v95`` and the slow corner ``ss_100C_1v60``, which is beyond the
+   specification's range at the slow end.
+
+Cost and power
+   A run takes about 3.7 CPU-minutes on one core, and pin access takes about
+   50 s of it in global routing and again in detailed routing. The printed
+   power uses the flow's default switching activity, not that of a
+   conversion, so you should not compare it with the plan's 2 uW.
