@@ -10,7 +10,7 @@ TYPICAL  := tt_1v80_27c
 LAYOUT   := $(BUILD)/layout/tafslope_core.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch drivers-sequence solver-check crossings model-sweep logic clean
+.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch drivers-sequence solver-check crossings model-sweep logic flow clean
 
 all: rtl layout
 
@@ -134,6 +134,10 @@ model-sweep:
 # Self-checking testbench of the control logic around the model, in Icarus
 logic:
 	tclsh tests/logic/run.tcl
+
+# Control logic through the OpenROAD flow, into build/flow
+flow:
+	tclsh flow/flow.tcl
 
 clean:
 	rm -rf $(BUILD)
