@@ -522,6 +522,7 @@ DNL of a noisy sweep
    to 3 with 0.44 mV of noise. Almost all of the spread is the comparator
    noise sampled by single conversions, and it leaves little margin on the
    0.5 LSB limit and misses the 0.3 LSB stretch row in two seeds of three.
+
 Control logic flow
 ------------------
 
