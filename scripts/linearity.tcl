@@ -137,8 +137,10 @@ proc linearity::figures {inputs codes} {
     set width [expr {($transition([expr {$top + 1}]) - $transition($bottom)) / ($top + 1 - $bottom)}]
     set dnl 0.0
     set dnl_code $bottom
+    set dnl_curve {}
     for {set code $bottom} {$code <= $top} {incr code} {
         set value [expr {$hits($code) * $step / $width - 1.0}]
+        lappend dnl_curve $code $value
         if {abs($value) > abs($dnl)} {
             set dnl $value
             set dnl_code $code
@@ -146,15 +148,18 @@ proc linearity::figures {inputs codes} {
     }
     set inl 0.0
     set inl_code $bottom
+    set inl_curve {}
     for {set code $bottom} {$code <= $top + 1} {incr code} {
         set value [expr {($transition($code) - $transition($bottom)) / $width - ($code - $bottom)}]
+        lappend inl_curve $code $value
         if {abs($value) > abs($inl)} {
             set inl $value
             set inl_code $code
         }
     }
     return [dict create dnl $dnl dnl_code $dnl_code inl $inl inl_code $inl_code \
-        missing $missing bottom $bottom top $top width $width]
+        missing $missing bottom $bottom top $top width $width \
+        dnl_curve $dnl_curve inl_curve $inl_curve]
 }
 
 # Longest conversion in clock cycles

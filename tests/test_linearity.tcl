@@ -55,6 +55,15 @@ test double-wide-code "the wide code is the one named" -body {
     dict get [linearity::figures $inputs $codes] dnl_code
 } -result 18
 
+test curves "per-code DNL and INL, with the wide code and the step after it" -body {
+    lassign [sweep [lreplace $ideal 8 9 0.5 1.5]] inputs codes
+    set result [linearity::figures $inputs $codes]
+    set dnl [dict get $result dnl_curve]
+    set inl [dict get $result inl_curve]
+    format "%d %.4f %.4f %.4f %.4f" [expr {[llength $dnl] / 2}] [dict get $dnl 18] [dict get $dnl 19] \
+        [dict get $inl 19] [dict get $inl 20]
+} -result "18 -0.5000 0.5000 -0.5000 0.0000"
+
 test half-wide "a code half as wide, its neighbour one and a half" -body {
     figures [lreplace $ideal 8 9 0.5 1.5]
 } -result "-0.5000 -0.5000 0"
