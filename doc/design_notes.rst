@@ -349,7 +349,9 @@ CI over its CPU budget
       five power-ups are gone. A two-level run fell from 38,580 to 35,252
       time points, and convert8 at three corners from 15 runs to 6 (34.8
       CPU-minutes with three runs sharing the machine). Every convert8 code
-      stayed as it was. The core's own gain bench now runs the residue deck
+      stayed as it was, and of the sixteen convert16 codes only 203.5 LSB
+      moved, from 196 to 197 (it lies 0.3 LSB from the fitted line), which
+      left the code error at 0.73 LSB. The core's own gain bench now runs the residue deck
       once, without its half-step pass, which the macro's residue rows keep.
    3. Device bypass (``.options bypass=1``) took a quarter off a residue run
       and a converter run, but it moved the code of 40.5 LSB at tt from 43 to
