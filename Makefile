@@ -44,6 +44,7 @@ layout-png: $(LAYOUT)
 unit-test:
 	tclsh tests/test_code_error.tcl
 	tclsh tests/test_linearity.tcl
+	tclsh tests/test_model_params.tcl
 
 CORE_CONFIG := signoff/tafslope_core.toml
 

@@ -1,16 +1,21 @@
 # tafslope converter bench: DC levels over parallel ngspice runs
 #
-# tclsh benches/converter.tcl COUNT FIRST STEP ?-ends? ?-vddd OFFSET,...?
+# tclsh benches/converter.tcl COUNT FIRST STEP ?-ends? ?-vddd OFFSET,...? ?-model?
 # Converts COUNT photocurrents of FIRST + STEP*k LSB (1 LSB = Iref/64) on the
 # whole converter and prints each code and, for three levels or more, the code
 # error after an endpoint fit. -ends also converts a dark input and 4 Iref,
 # outside the fit. -vddd converts the same levels again with VDDD moved by
-# each offset in volts from VDDA, and prints the largest code shift. The
+# each offset in volts from VDDA, and prints the largest code shift. -model
+# also runs the block benches at the same corner, converts the same levels on
+# the real-number model with their parameters, and prints the largest
+# difference between the two codes. The
 # conversions run back to back in groups of up to five, one ngspice run each
 # from power-up.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts code_error.tcl]
+source [file join $root scripts linearity.tcl]
+source [file join $root benches model_blocks.tcl]
 
 set group_most 5
 # signoff already runs benches side by side on every core, so take a quarter of them
@@ -30,7 +35,7 @@ proc fail {message} {
 }
 
 # Check the arguments and the signoff environment
-set usage "usage: tclsh benches/converter.tcl COUNT FIRST STEP ?-ends? ?-vddd OFFSET,...?"
+set usage "usage: tclsh benches/converter.tcl COUNT FIRST STEP ?-ends? ?-vddd OFFSET,...? ?-model?"
 if {[llength $argv] < 3} {
     fail $usage
 }
@@ -44,6 +49,7 @@ if {![string is integer -strict $count] || $count < 1} {
     fail "COUNT must be a whole number of at least 1, not $count"
 }
 set ends 0
+set model 0
 set offsets {}
 set options [lrange $argv 3 end]
 while {[llength $options] > 0} {
@@ -51,6 +57,9 @@ while {[llength $options] > 0} {
     switch -- $option {
         -ends {
             set ends 1
+        }
+        -model {
+            set model 1
         }
         -vddd {
             if {[llength $options] == 0} {
@@ -313,4 +322,48 @@ if {[llength $offsets] > 0} {
         incr number
     }
     puts "supply_shift_lsb = $shift"
+}
+
+# Convert the same levels on the model, with block parameters from this corner
+if {$model} {
+    set folder [file join $env(SIGNOFF_DIR) model]
+    puts "converter: block runs for the model in $folder"
+    if {[catch {model_blocks::measure $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $folder blocks] $parallel} params]} {
+        fail "model block runs: $params"
+    }
+
+    # The transistor runs have no noise, so neither does the model that is held against them
+    dict set params noise_v 0
+    set quiet [file join $folder quiet.params]
+    set stream [open $quiet w]
+    puts $stream [model_params::format $params]
+    close $stream
+
+    set image [file join $folder sweep.vvp]
+    set sweep [file join $folder sweep.txt]
+    set sources [list [file join $root rtl tafslope_ctrl.sv] [file join $root model tafslope_model.sv] \
+        [file join $root model tafslope_sweep_tb.sv]]
+    catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message
+    if {![file exists $image]} {
+        fail "iverilog failed: $message"
+    }
+    set last [expr {$first + $step * ($count - 1)}]
+    if {[catch {exec vvp -n $image +params=$quiet +out=$sweep +first_lsb=$first +step_lsb=$step +last_lsb=$last} message]} {
+        fail "the model failed: $message"
+    }
+    if {[catch {linearity::read_sweep $sweep} data]} {
+        fail "model codes: $data"
+    }
+    set model_codes [dict get $data codes]
+    if {[llength $model_codes] != $count} {
+        fail "the model gave [llength $model_codes] codes for $count levels"
+    }
+
+    # Largest difference from the transistors' codes
+    set index 0
+    foreach code $model_codes {
+        puts "model_code_$index = $code"
+        incr index
+    }
+    puts "model_error_lsb = [code_error::largest_shift $fitted $model_codes]"
 }

@@ -174,10 +174,12 @@ proc model_blocks::measure {header netlist dir {jobs 2}} {
         delay_0 delay_0p1 delay_0p3 delay_0p75 offset_rise_v offset_fall_v
     }]
     set params [dict merge $params [model_params::core_terms $core]]
-    foreach level {0 0p1 0p3 0p75} {
-        dict set params delay_$level [dict get $core delay_$level]
-    }
     dict set params offset_v [model_params::offset [dict get $core offset_rise_v] [dict get $core offset_fall_v]]
+    set seconds_per_volt [expr {[dict get $params cap] * [dict get $params cap_ratio] / [dict get $params iref]}]
+    foreach level {0 0p1 0p3 0p75} {
+        dict set params delay_$level [model_params::ramp_delay [dict get $core delay_$level] \
+            [dict get $params offset_v] $seconds_per_volt]
+    }
 
     # Copy gain and error at the photocurrents that the copy deck applied
     set levels {}

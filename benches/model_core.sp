@@ -167,18 +167,19 @@ echo test_c1_low_s = $&test_c1_low_s
 echo unit_c2_s = $&unit_c2_s
 echo pedestal_c1_s = $&pedestal_c1_s
 
-* time the follower crossing and the rising cmp at each trip level
-* Under mismatch cmp can rise before the followers cross, so either may come first.
+* time the capacitor crossing and the rising cmp at each trip level
+* The delay runs from C2 reaching C1, so it holds the followers' lag behind the ramp and the
+* static offset; the block runs take the offset out again. Under mismatch cmp can rise first.
 let start = 14.8u
 foreach level 0 0p1 0p3 0p75
   let finish = start + 0.9u
-  let t_follow = -1
+  let t_cross = -1
   let t_cmp = -1
-  meas tran t_follow when v(f2)=v(f1) rise=1 from=$&start to=$&finish
+  meas tran t_cross when v(c2)=v(c1) rise=1 from=$&start to=$&finish
   meas tran t_cmp when v(cmp)=$&half rise=1 from=$&start to=$&finish
-  if t_follow gt 0 and t_cmp gt 0
-    meas tran held find v(c1) at=$&t_follow
-    let delay = t_cmp - t_follow
+  if t_cross gt 0 and t_cmp gt 0
+    meas tran held find v(c1) at=$&t_cross
+    let delay = t_cmp - t_cross
     echo held_$level = $&held
     echo delay_$level = $&delay
   else

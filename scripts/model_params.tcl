@@ -89,6 +89,21 @@ proc model_params::core_terms {figures} {
         pedestal_lsb [expr {64.0 * $pedestal / $iref}]]
 }
 
+# Comparator delay behind the static offset: the raw delay runs from C2 reaching C1
+# to cmp rising while C2 ramps, so it holds the offset's share, offset times the
+# ramp's seconds a volt, which the model adds on its own
+proc model_params::ramp_delay {raw offset seconds_per_volt} {
+    foreach value [list $raw $offset $seconds_per_volt] {
+        if {![is_number $value]} {
+            error "not a number: '$value'"
+        }
+    }
+    if {$seconds_per_volt <= 0} {
+        error "the ramp must rise, not take $seconds_per_volt s a volt"
+    }
+    return [expr {$raw - $offset * $seconds_per_volt}]
+}
+
 # Copy gain through the end points, and the error left at each level in LSB
 # The copy deck adds its own fixed pedestal to every level, so that is taken off first.
 proc model_params::copy_terms {levels copies pedestal lsb} {

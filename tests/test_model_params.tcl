@@ -58,6 +58,22 @@ test core-lacking "a missing figure is refused" -body {
 } -returnCodes error -match glob -result "*lack span_v*"
 
 # Copy terms: known answers
+test ramp-delay "a 1 mV offset on a 6.5 us a volt ramp takes 6.5 ns off the delay" -body {
+    format %.4g [model_params::ramp_delay 50e-9 1e-3 6.5e-6]
+} -result 4.35e-08
+
+test ramp-delay-sign "a negative offset adds to the delay" -body {
+    format %.4g [model_params::ramp_delay 50e-9 -1e-3 6.5e-6]
+} -result 5.65e-08
+
+test ramp-delay-falling "a ramp that falls is refused" -body {
+    model_params::ramp_delay 50e-9 1e-3 -6.5e-6
+} -returnCodes error -match glob -result "the ramp must rise*"
+
+test ramp-delay-garbled "a word for a delay is refused" -body {
+    model_params::ramp_delay fast 1e-3 6.5e-6
+} -returnCodes error -match glob -result "not a number*"
+
 proc copy_case {name} {
     set levels {}
     set copies {}
