@@ -3,7 +3,7 @@
 # tclsh benches/model.tcl
 # Runs the block benches at signoff's corner, writes their parameters for the
 # real-number model, then sweeps the model from 0 to 4.1 Iref in steps of
-# 1/16 LSB and prints its DNL, INL, missing codes and longest conversion.
+# 1/64 LSB and prints its DNL, INL, missing codes and longest conversion.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model_blocks.tcl]
@@ -34,9 +34,12 @@ if {[catch {model_blocks::measure $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $bl
 }
 puts [model_params::format $params]
 
-# Sweep the model on them, with the sweep's own fixed noise seed
+# Sweep the model on them, with the sweep's own fixed noise seed. The comparator's
+# noise moves each transition by about 0.3 LSB rms, so a code needs some 64
+# conversions before its count settles within 0.1 LSB of its width.
 set sweep [file join $env(SIGNOFF_DIR) sweep]
-if {[catch {exec tclsh [file join $root model sweep.tcl] [file join $blocks model.params] $sweep 2>@stderr} output]} {
+set step [expr {1.0 / 64}]
+if {[catch {exec tclsh [file join $root model sweep.tcl] [file join $blocks model.params] $sweep $step 2>@stderr} output]} {
     fail "the sweep failed: $output"
 }
 puts $output

@@ -3,12 +3,20 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts linearity.tcl]
 
-if {[llength $argv] < 1 || [llength $argv] > 2} {
-    puts stderr "usage: tclsh model/sweep.tcl PARAMS_FILE \[WORK_DIR\]"
+if {[llength $argv] < 1 || [llength $argv] > 3} {
+    puts stderr "usage: tclsh model/sweep.tcl PARAMS_FILE \[WORK_DIR \[STEP_LSB\]\]"
     exit 2
 }
 set params [file normalize [lindex $argv 0]]
-if {[llength $argv] == 2} {
+set step [expr {1.0 / 16}]
+if {[llength $argv] == 3} {
+    set step [lindex $argv 2]
+    if {![string is double -strict $step] || $step <= 0 || $step > 1.0 / 16} {
+        puts stderr "sweep: the step must be a number of LSB above 0 and at most 1/16, not '$step'"
+        exit 2
+    }
+}
+if {[llength $argv] >= 2} {
     set work [file normalize [lindex $argv 1]]
 } elseif {[info exists env(SIGNOFF_DIR)]} {
     set work $env(SIGNOFF_DIR)
@@ -34,7 +42,7 @@ if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
 
 # Run the sweep
 puts "sweep: parameters from $params"
-if {[catch {exec vvp -n $image +params=$params +out=$sweep >@stdout 2>@stderr} message]} {
+if {[catch {exec vvp -n $image +params=$params +out=$sweep +step_lsb=$step >@stdout 2>@stderr} message]} {
     puts stderr "sweep: vvp failed: $message"
     exit 1
 }

@@ -76,7 +76,7 @@ module tafslope_sweep_tb;
             join
             if (!finished) $fatal(1, "sweep: no DONE within %0d cycles at %.4f LSB", TIMEOUT, input_lsb);
             cycles = edges - first_edge;
-            $fdisplay(out, "%.4f %0d %0d", input_lsb, code, cycles);
+            $fdisplay(out, "%.6f %0d %0d", input_lsb, code, cycles);
             if (count % 512 == 0) $display("sweep: %.4f LSB codes %0d in %0d cycles", input_lsb, code, cycles);
         end
 
