@@ -524,6 +524,12 @@ DNL of a noisy sweep
    to 3 with 0.44 mV of noise. Almost all of the spread is the comparator
    noise sampled by single conversions, and it leaves little margin on the
    0.5 LSB limit and misses the 0.3 LSB stretch row in two seeds of three.
+   On the block parameters of the extracted core at tt (noise 0.439 mV from
+   ``.noise``) the same sweep read 0.52 LSB of DNL. The model bench therefore
+   sweeps in steps of 1/64 LSB, some 64 conversions a code, which read 0.18
+   LSB of DNL and 0.16 LSB of INL on the same parameters. The sweep file
+   carries six decimals of the input, since four made the 1/64 LSB steps look
+   uneven to the linearity script, which then refused them.
 
 Control logic flow
 ------------------
