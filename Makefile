@@ -10,7 +10,7 @@ TYPICAL  := tt_1v80_27c
 LAYOUT   := $(BUILD)/layout/tafslope_core.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch drivers-sequence solver-check crossings model-sweep logic flow clean
+.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch drivers-sequence solver-check crossings model-sweep logic flow datasheet-plots clean
 
 all: rtl layout
 
@@ -139,6 +139,14 @@ logic:
 # Control logic through the OpenROAD flow, into build/flow
 flow:
 	tclsh flow/flow.tcl
+
+# The datasheet's DNL and INL plot, from the model sweeps of the last signoff run
+MODEL_RUNS := $(BUILD)/signoff/tafslope/spec/model
+datasheet-plots:
+	tclsh scripts/datasheet_plots.tcl doc/model_linearity.png \
+		"tt 1.8 V 27 C" $(MODEL_RUNS)/tt_1v80_27c/sweep/sweep.txt \
+		"ss 1.62 V -20 C" $(MODEL_RUNS)/ss_1v62_m20c/sweep/sweep.txt \
+		"ff 1.98 V 85 C" $(MODEL_RUNS)/ff_1v98_85c/sweep/sweep.txt
 
 clean:
 	rm -rf $(BUILD)
