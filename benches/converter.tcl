@@ -14,6 +14,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts code_error.tcl]
+source [file join $root scripts runs.tcl]
 source [file join $root scripts linearity.tcl]
 source [file join $root benches model_blocks.tcl]
 
@@ -217,44 +218,12 @@ foreach entry $plan {
     lappend groups [list $folder $offset $conversions]
 }
 # Run the decks, a few at a time, one thread each
-set running {}
-set finished 0
-proc start_run {folder} {
-    global running
-    set command [list sh -c "cd '$folder' && exec ngspice -b run.sp > run.log 2>&1"]
-    set pipe [open "|$command" r]
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list end_run $pipe $folder]
-    lappend running $pipe
-    puts "converter: started [file tail $folder]"
+set folders {}
+foreach group $groups {
+    lappend folders [lindex $group 0]
 }
-proc end_run {pipe folder} {
-    global running finished failures
-    if {![eof $pipe]} {
-        read $pipe
-        return
-    }
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe} message]} {
-        lappend failures "[file tail $folder]: ngspice failed ($message)"
-    }
-    set index [lsearch -exact $running $pipe]
-    set running [lreplace $running $index $index]
-    incr finished
-    puts "converter: finished [file tail $folder]"
-}
-
-set failures {}
-set queue $groups
-while {[llength $queue] > 0 || [llength $running] > 0} {
-    while {[llength $queue] > 0 && [llength $running] < $parallel} {
-        start_run [lindex $queue 0 0]
-        set queue [lrange $queue 1 end]
-    }
-    vwait finished
-}
-if {[llength $failures] > 0} {
-    fail [join $failures "; "]
+if {[catch {runs::all $folders $parallel converter} message]} {
+    fail $message
 }
 
 # Gather the codes of each group in order

@@ -1,6 +1,7 @@
 # tafslope model block runs
 
 source [file join [file dirname [info script]] .. scripts model_params.tcl]
+source [file join [file dirname [info script]] .. scripts runs.tcl]
 
 namespace eval model_blocks {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -20,11 +21,6 @@ namespace eval model_blocks {
 
     # The same simulator settings as signoff gives its own decks, one thread a run
     variable spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-
-    variable running {}
-    variable finished 0
-    variable failures {}
-    variable started [dict create]
 }
 
 proc model_blocks::read_text {path} {
@@ -79,60 +75,6 @@ proc model_blocks::write_deck {folder name bench preamble appendix header netlis
     close $stream
 }
 
-proc model_blocks::start_run {folder} {
-    variable running
-    variable started
-    set command [list sh -c "cd '$folder' && exec ngspice -b run.sp > run.log 2>&1"]
-    set pipe [open "|$command" r]
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list [namespace current]::end_run $pipe $folder]
-    lappend running $pipe
-    dict set started $folder [clock milliseconds]
-    puts "model_blocks: started [file tail $folder]"
-    flush stdout
-}
-
-proc model_blocks::end_run {pipe folder} {
-    variable running
-    variable finished
-    variable failures
-    variable started
-    if {![eof $pipe]} {
-        read $pipe
-        return
-    }
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe} message]} {
-        lappend failures "[file tail $folder]: ngspice failed ($message)"
-    }
-    set index [lsearch -exact $running $pipe]
-    set running [lreplace $running $index $index]
-    set seconds [expr {([clock milliseconds] - [dict get $started $folder]) / 1000.0}]
-    puts [format "model_blocks: finished %s in %.1f s" [file tail $folder] $seconds]
-    flush stdout
-    incr finished
-}
-
-# Run the decks, at most jobs at once
-proc model_blocks::run_all {folders jobs} {
-    variable running
-    variable finished
-    variable failures
-    set running {}
-    set failures {}
-    set queue $folders
-    while {[llength $queue] > 0 || [llength $running] > 0} {
-        while {[llength $queue] > 0 && [llength $running] < $jobs} {
-            start_run [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-        }
-        vwait [namespace current]::finished
-    }
-    if {[llength $failures] > 0} {
-        error [join $failures "; "]
-    }
-}
-
 # Simulate every block at the corner of the header, write model.params in dir, return the dict
 proc model_blocks::measure {header netlist dir {jobs 2}} {
     variable runs
@@ -155,7 +97,7 @@ proc model_blocks::measure {header netlist dir {jobs 2}} {
         write_deck $folder $name $bench $preamble $appendix $header $netlist
         lappend folders $folder
     }
-    run_all $folders $jobs
+    runs::all $folders $jobs model_blocks
     foreach name {residue core copy noise} {
         set log($name) [file join [file normalize $dir] $name run.log]
     }
