@@ -129,8 +129,9 @@ crossings: rtl layout
 
 # The real-number model from 0 to 4.1 Iref in steps of 1/16 LSB, and its linearity
 PARAMS ?= tests/cases/model/typical.params
+STEP ?= 0.0625
 model-sweep:
-	tclsh model/sweep.tcl $(PARAMS) $(BUILD)/model
+	tclsh model/sweep.tcl $(PARAMS) $(BUILD)/model $(STEP)
 
 # Self-checking testbench of the control logic around the model, in Icarus
 logic:

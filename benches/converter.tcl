@@ -119,40 +119,33 @@ set rig [join $rig \n]
 set sequence [read_text [file join $root benches sequence.spice]]
 
 # Readout: stop after the last DONE, then take each code 50 ns after its DONE edge
-set readout {.control
+set readout_head {.control
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done) v(index)
 stop when v(index) > @LAST@
 tran 5n $&tstop 0 $&max_step
-compose level_list values @LEVELS@
-let half = vdd/2
-let k = 0
-while k < levels
-  let rise = k + 1
-  let t_done = -1
-  meas tran t_done when v(done)=$&half rise=$&rise td=$&t0
-  let level = level_list[k]
-  let code = -1
-  let valid = 0
-  if t_done > 0
-    let valid = 1
-    let at = t_done + 50n
-    meas tran b0 find v(code0) at=$&at
-    meas tran b1 find v(code1) at=$&at
-    meas tran b2 find v(code2) at=$&at
-    meas tran b3 find v(code3) at=$&at
-    meas tran b4 find v(code4) at=$&at
-    meas tran b5 find v(code5) at=$&at
-    meas tran b6 find v(code6) at=$&at
-    meas tran b7 find v(code7) at=$&at
-    let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)
-    let code = code + 16*(b4 gt half) + 32*(b5 gt half) + 64*(b6 gt half) + 128*(b7 gt half)
-  end
-  echo level_$&k = $&level
-  echo code_$&k = $&code
-  echo done_$&k = $&valid
-  let k = k + 1
+let half = vdd/2}
+set readout_level {
+let t_done = -1
+meas tran t_done when v(done)=$&half rise=@RISE@ td=$&t0
+let code = -1
+let valid = 0
+if t_done > 0
+  let valid = 1
+  let at = t_done + 50n
+  meas tran b0 find v(code0) at=$&at
+  meas tran b1 find v(code1) at=$&at
+  meas tran b2 find v(code2) at=$&at
+  meas tran b3 find v(code3) at=$&at
+  meas tran b4 find v(code4) at=$&at
+  meas tran b5 find v(code5) at=$&at
+  meas tran b6 find v(code6) at=$&at
+  meas tran b7 find v(code7) at=$&at
+  let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)
+  let code = code + 16*(b4 gt half) + 32*(b5 gt half) + 64*(b6 gt half) + 128*(b7 gt half)
 end
-.endc}
+echo level_@INDEX@ = @LEVEL@
+echo code_@INDEX@ = $&code
+echo done_@INDEX@ = $&valid}
 
 # Collect the conversions of each VDDD offset: the fitted levels, then the ends
 set levels {}
@@ -206,13 +199,19 @@ foreach entry $plan {
     puts $deck $rig
     puts $deck ".param vddd_offset=$offset"
     puts $deck ".param t0=$t0"
-    puts $deck ".csparam t0={t0}\n.csparam vdd={vdd}\n.csparam levels=[llength $group_levels]"
+    puts $deck ".csparam t0={t0}\n.csparam vdd={vdd}"
     puts $deck ".csparam tstop=$tstop\n.csparam max_step=$max_step"
     puts $deck "cpd pdin 0 5p\nrpd pdin 0 1g"
     puts $deck "biph pdin 0 i = $choice"
     puts $deck "vpd pd_src 0 0\nrpd_in pd_src pd 1k\ncpd_in pd 0 20f"
     puts $deck $sequence
-    puts $deck [string map [list @LEVELS@ $group_levels @LAST@ [expr {[llength $group_levels] - 0.5}]] $readout]
+    puts $deck [string map [list @LAST@ [expr {[llength $group_levels] - 0.5}]] $readout_head]
+    set index 0
+    foreach level $group_levels {
+        puts $deck [string map [list @RISE@ [expr {$index + 1}] @INDEX@ $index @LEVEL@ $level] $readout_level]
+        incr index
+    }
+    puts $deck ".endc"
     puts $deck ".end"
     close $deck
     lappend groups [list $folder $offset $conversions]

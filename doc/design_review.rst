@@ -61,13 +61,14 @@ cover belongs to a part that is not built yet point at the entry in
        fifth edge with code 255.
      - ``wake`` bench ``overrange_code`` (x = 6, every corner); ``make
        extremes`` on transistors at every corner (run on an earlier cut: 255
-       at x = 6 at every corner; rerun pending, ``records``); logic bench pending
-       (``logic-bench``)
+       at x = 6 at every corner; rerun pending, ``records``); ``logic`` bench
+       cases dark, 4.3 Iref and 6 Iref (``logic_bench`` row)
    * - 6
      - serious
      - Constant delays shift every code, and codes 0 to 2 never occur.
      - The logic subtracts a fixed constant K so that a dark input codes 0.
-     - ``missing_codes`` row on the model, pending (``model``)
+     - ``missing_codes`` row on the model at every corner; ``logic`` bench
+       dark case
    * - 7
      - serious
      - A common-source regulator on a current-source load gives two poles near
@@ -90,26 +91,29 @@ cover belongs to a part that is not built yet point at the entry in
      - The comparator works on follower outputs, 0.5 V or more above the
        capacitors, with a first stage that holds its input pair saturated.
      - ``comparator`` bench ``td_spread_ns`` at 0, 0.1, 0.3 and 0.75 V;
-       convert16
+       convert16; the ``model`` bench's block runs time the delay at the same
+       levels at every corner, and the model carries it into DNL and INL
    * - 10
      - serious
      - A planted fault on convert16 doubles the longest run and CI reaches 35
        minutes.
-     - convert16 runs its levels as parallel ngspice runs; the planted fault
-       aims at the ``startup`` bench.
-     - CI time, recorded in the README
+     - convert16 runs its levels as parallel ngspice runs; the planted
+       faults aim at the ``startup``, ``logic`` and ``model`` benches.
+     - CI time, printed by ``.ci/run`` and recorded in the README (over its
+       budget, ``ci-cpu`` in ``signoff/pending``)
    * - 11
      - minor
      - The specification states the sixteen-level figure on the schematic,
        while benches run the extracted core once it is drawn.
-     - The datasheet will give both.
-     - pending (``layout``)
+     - The datasheet gives the extracted figure and names it so.
+     - the schematic run is pending (``convert16-schematic``)
    * - 12
      - minor
      - The logic in d_cosim draws no current, so the active power leaves it out.
      - The power figure is named as transistor-level; the flow's estimate of
        the logic will stand beside it.
-     - ``active_power`` row; flow pending (``flow``)
+     - ``active_power`` row; the datasheet gives the ``flow`` bench's
+       ``power_uw`` beside it
    * - 13
      - blocking
      - At the stage boundary the comparator already reads the level that sets
@@ -118,16 +122,19 @@ cover belongs to a part that is not built yet point at the entry in
      - The stage state (parity, latches, one-shots) lives in the drivers and
        is taken on level; latch b is enabled only after the trip-a reset, and
        trip b clears latch a and toggles the parity after latch b has set.
-     - convert16 and convert8 rows; ``drivers`` bench ``seq_errors`` = 0 at every
-       corner (``make drivers-sequence``; record pending, ``records``); logic
-       bench pending
+     - convert16 and convert8 rows; ``drivers`` bench at every corner and in
+       20 samples at ff (``make drivers-sequence``, doc/records); ``logic``
+       bench cases with a trip one clock edge either side of the
+       synchroniser's sampling edge (``logic_bench`` row)
    * - 14
      - serious
      - With a comparator offset of -12 mV the comparator reads tripped for
        every x below 0.047, so codes 0 to 2 never occur.
      - A pedestal of about 25 mV on C1 before the MSB ramp, K raised to match.
-     - ``make dark-mismatch`` on transistors (not run yet, ``records``); model
-       pending
+     - ``make dark-mismatch`` on transistors (doc/records: dark codes 4 to 9
+       over 10 samples at tt); ``dark_code`` row at every corner; the model
+       takes the offset from its block runs (``offset_v``) and the ``logic``
+       bench runs offsets of -60 and +20 mV
    * - 15
      - serious
      - Incomplete reset, the comparator delay slope and the unit current
@@ -141,7 +148,8 @@ cover belongs to a part that is not built yet point at the entry in
      - minor
      - Three comparator decisions a stage give 0.19 LSB rms of noise.
      - Budget corrected.
-     - ``comparator`` bench ``vnoise_uv``
+     - ``comparator`` bench ``vnoise_uv``; the ``model`` bench draws the
+       noise of ``comparator_noise`` at each corner into every decision
    * - 17
      - serious
      - Nothing returned the stage state to its start after an aborted

@@ -4,7 +4,7 @@ tafslope is an 8-bit current-mode time-domain successive-approximation ADC, buil
 
 The conversion is time-domain residue doubling. A 1 MHz clock is counted dual-slope style for the two MSBs. Each of the six further bits turns the residue time into a voltage on one capacitor and back into time on its matched twin, then back again on the first, so the residue time doubles with a gain of 1 + C_Y/C_X and one reference unit does every ramp. The residue sign alternates between stages and the control logic corrects it, and an extra clock period in every time-to-voltage step (the 1+epsilon cycle) keeps small residues off zero. A pedestal of Iref/4 rides on the photocurrent copy for the one-clock sample, so a dark input still has a real comparator crossing.
 
-Every block is hand-written SPICE on the sky130A PDK, the control logic is SystemVerilog co-simulated in ngspice through Verilator and d_cosim, and the whole converter converts on transistors. The core, which holds every device whose matching sets the accuracy, is drawn in Magic by one script and every bench runs on its extraction. The real-number model and the logic testbench run in Icarus Verilog. The model still takes typed-in parameters, because the block runs that feed it and the logic flow are not built yet; `signoff/pending` lists them.
+Every block is hand-written SPICE on the sky130A PDK, the control logic is SystemVerilog co-simulated in ngspice through Verilator and d_cosim, and the whole converter converts on transistors. The core, which holds every device whose matching sets the accuracy, is drawn in Magic by one script and every bench runs on its extraction. The real-number model and the logic testbench run in Icarus Verilog, and the model takes its parameters from block runs on the same netlists at each corner. The control logic goes through the PDK's stock OpenROAD flow on sky130_fd_sc_hd. The [datasheet](doc/datasheet.md) gathers the figures for an integrator.
 
 ## Block diagram
 
@@ -110,8 +110,10 @@ Longer runs outside CI write their summaries to `doc/records`, failures included
 | `make solver-check` | Two levels on the whole converter at typical with the maximum step at 10 ns and at 5 ns; fails unless the codes agree |
 | `make crossings` | Each block's shortest bench at slow and cold, fast and hot at 1.62 V, and passives against transistors both ways (`benches/crossings.toml`) |
 | `make layout`, `make layout-png` | The core's GDS under `build/layout`, and `doc/layout_core.png` from it |
-| `make model-sweep` | The model from 0 to 4.1 Iref in steps of 1/16 LSB, one conversion a step, then its DNL, INL, missing codes and longest conversion (`PARAMS=FILE` names the parameters, `tests/cases/model/typical.params` by default) |
+| `make model-sweep` | The model from 0 to 4.1 Iref in steps of 1/16 LSB (or `STEP=` LSB), one conversion a step, then its DNL, INL, missing codes and longest conversion (`PARAMS=FILE` names the parameters, `tests/cases/model/typical.params` by default; the model bench steps by 1/64 LSB) |
 | `make logic` | The logic testbench, as the `logic` bench runs it |
+| `make flow` | The control logic through the OpenROAD flow in `build/flow`, as the `flow` bench runs it |
+| `make datasheet-plots` | `doc/model_linearity.png` from the model sweeps of the last `signoff run` |
 
 ## Ports
 
@@ -143,7 +145,7 @@ clamped to 0 to 255, with K = 8. K takes out the 16 LSB of the pedestal and the 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| convert16 | Whole converter, logic in d_cosim, 16 levels at 64x = 8.5 + 15k, typical, as eight parallel ngspice runs | `code_error_lsb` |
+| convert16 | Whole converter, logic in d_cosim, 16 levels at 64x = 8.5 + 15k, typical, back to back in four runs of four; then the model's block runs at the same corner and the model at the same levels, without noise | `code_error_lsb`, `model_error_lsb` |
 | convert8 | Whole converter, 8 levels at 64x = 5.5 + 35k, every corner, then a dark input and 4 Iref outside the fit | `code_error_lsb`, `dark_code`, `full_scale_code` |
 | supplies | Whole converter at ff, 128.5 LSB with VDDD equal to VDDA and 50 mV above and below it | `supply_shift_lsb` |
 | core_gain | The residue deck in the core's own configuration, on its extraction, nominal | `gain` each way |
@@ -154,6 +156,8 @@ clamped to 0 to 255, with K = 8. K takes out the 16 LSB of the pedestal and the 
 | conveyor | Loop broken at M1's gate, zero and full-scale photocurrent | `phase_margin_deg` |
 | startup | Bias from PD release and from a 10 us supply ramp | `settle_us` |
 | logic | `rtl/tafslope_ctrl.sv` itself around the real-number model in Icarus, with the cases below, each judged against the code equation | `failures`, `reset_unknowns`, `cycles_max` |
+| model | Block runs at the corner (residue deck in one pass, `benches/model_core.sp` for the capacitors, unit, pedestal, comparator delays and offset, `benches/model_copy.sp` for the copy, comparator_noise for the noise), then the model from 0 to 4.1 Iref in steps of 1/64 LSB | the 19 parameters, `dnl_lsb`, `inl_lsb`, `missing_codes`, `cycles_max` |
+| flow | `flow/flow.tcl`: the stock OpenROAD flow on sky130_fd_sc_hd with CORNERS = slow fast and a 5 % derate | `drc_violations`, `antenna_violations`, setup and hold slack at each corner, `area_um2`, `power_uw` |
 | unit, comparator, comparator_noise, drivers, copy, extremes, solver_check | Block benches and runs outside CI | see each deck |
 
 The photodiode is a bench model (current source with 5 pF and 1 Gohm), the clock and inputs come through resistors with 1 ns edges, and IREF comes from a source referred to VDDA.
@@ -171,7 +175,7 @@ The logic testbench runs with `tests/cases/logic/quiet.params`, the typical para
 | START pulsed during a conversion | one conversion only |
 | PD and RST_N inside a conversion | no DONE, the analog state held, then a correct code |
 
-The model sweep converts once at every step of 1/16 LSB from 0 to 4.1 Iref. `scripts/linearity.tcl` takes each code's width as its count times the step, which is the code-density method for a linear ramp, and fits the line through the first and last transitions that lie 1 LSB or more inside the sweep. A code from 1 to 254 that never occurs between the lowest and the highest code counts as missing. The sweep bench (`model/tafslope_sweep_tb.sv`) also takes `+first_lsb`, `+step_lsb` and `+last_lsb` for other levels, and `+seed` for the comparator noise (1 by default).
+The model bench's sweep converts once at every step of 1/64 LSB from 0 to 4.1 Iref (`make model-sweep` steps by 1/16 LSB unless `STEP=` is given). With about 0.3 LSB rms of comparator noise on each transition, a code needs some 64 conversions before its count settles within 0.1 LSB of its width. `scripts/linearity.tcl` takes each code's width as its count times the step, which is the code-density method for a linear ramp, and fits the line through the first and last transitions that lie 1 LSB or more inside the sweep. A code from 1 to 254 that never occurs between the lowest and the highest code counts as missing. The sweep bench (`model/tafslope_sweep_tb.sv`) also takes `+first_lsb`, `+step_lsb` and `+last_lsb` for other levels, and `+seed` for the comparator noise (1 by default).
 
 ## Files
 
@@ -181,8 +185,9 @@ The model sweep converts once at every step of 1/16 LSB from 0 to 4.1 Iref. `scr
 | `layout/` | The Magic script that draws the core, and the generator of its picture |
 | `rtl/` | The control logic and its d_cosim wrapper |
 | `model/` | The real-number model, its sweep bench and the script that runs the sweep |
+| `flow/` | The flow script for the control logic, its configuration and SDC |
 | `benches/` | ngspice benches and the parallel converter bench |
-| `scripts/` | The endpoint-fit code error, the linearity of a model sweep and the demo printout (Tcl) |
-| `tests/` | Tests of the code error, the code shift and the linearity, with their cases, the logic testbench and the planted faults |
+| `scripts/` | The endpoint-fit code error, the linearity of a model sweep, the model's block parameters, parallel ngspice runs, the datasheet plot and the demo printout (Tcl) |
+| `tests/` | Tests of the code error, the code shift, the linearity and the block parameters, with their cases, the logic testbench and the planted faults |
 | `signoff/` | The sign-off configurations of the macro and the drawn core, their locked limits and the pending list |
-| `doc/` | Design review, design notes and records of runs outside CI |
+| `doc/` | Datasheet, design review, design notes and records of runs outside CI |

@@ -1,0 +1,66 @@
+# tafslope datasheet
+
+tafslope is an 8-bit current-input analog-to-digital converter for the photodiode channel of a wearable heart-rate and SpO2 chip on SKY130 at 1.8 V. It converts a photocurrent of 0 to 4 times a 0.5 uA reference current in at most 47 cycles of a 1 MHz clock, and draws a few nanoamperes in power-down, so you can wake it for each LED pulse and let it sleep in between. The ports and the code equation are in the [README](../README.md).
+
+Each figure below names the run that made it and the netlist it ran on. "Extracted" means the drawn core extracted with its capacitances and the other five blocks on their schematics, "model" means the real-number model on parameters from block runs at the same corner, and "flow" means the control logic through the OpenROAD flow. Unless a row says otherwise the figures come from one `.ci/run` of the committed design on a clean clone (@CI_RUN@). The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C).
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD (one supply, at most 50 mV apart) | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| IREF, drawn from the analog supply | | 0.5 | | uA |
+| Clock | | 1 | | MHz |
+| Photocurrent | 0 | | 2 (4 IREF) | uA |
+| Photodiode capacitance | | 5 | | pF |
+
+## Characteristics
+
+| Parameter | tt | ss | ff | Unit | Source |
+|---|---|---|---|---|---|
+| Resolution | 8 | 8 | 8 | bit | |
+| Input LSB (IREF/64) | 7.81 | 7.81 | 7.81 | nA | |
+| Code gain of the copy | @GAIN@ | | code/LSB | model bench's block runs, extracted |
+| Code of a dark input | @DARK@ | | convert8, extracted |
+| Code of 4 IREF | @FULL@ | | convert8, extracted |
+| DNL, largest | @DNL@ | LSB | model bench, 16,794 conversions from 0 to 4.1 IREF |
+| INL, largest, endpoint fit | @INL@ | LSB | model bench |
+| Missing codes | @MISSING@ | | model bench |
+| Code error, 8 levels, endpoint fit | @C8@ | LSB | convert8, extracted |
+| Code error, 16 levels, endpoint fit | @C16@ | | | LSB | convert16, extracted (the specification states it on the schematic, which was not run on this design) |
+| Model against transistors, 16 levels | @AGREE@ | | | LSB | convert16, extracted and model |
+| Residue gain, 20 mismatch samples a corner | @RES12@ | | residue, extracted |
+| Comparator input noise, 10 kHz to 10 MHz | @NOISE@ | mV rms | `.noise` estimate in the model bench, schematic comparator behind the extracted followers |
+| Longest conversion | @CYCLES@ | cycles | model bench; the logic bench gives @LOGIC_CYCLES@ |
+| Active power, mid-scale, photocurrent excluded | @POWER@ | | | uW | power, extracted; the logic draws nothing in the bench |
+| Control logic power | @LOGIC_POWER@ | | | uW | flow, @LOGIC_POWER_CORNER@, the flow's default switching activity |
+| Power-down current, VDDA with IREF plus VDDD | | | @PD@ | nA | powerdown, extracted |
+| Code shift of a conversion 5 us after PD release | @WAKE@ | LSB | wake, extracted |
+| Code shift with VDDD 50 mV above and below VDDA | | | @SUPPLY@ | LSB | supplies, extracted |
+
+## Linearity
+
+The model's DNL and INL at the three corners, on the block parameters of each corner (model bench of the same CI run, drawn by `make datasheet-plots`):
+
+![DNL and INL of the model](model_linearity.png)
+
+Most of what you see is the comparator's noise, about 0.3 LSB rms on every transition, which the sweep averages over some 64 conversions a code. With the noise set to zero, the same sweep on the tt parameters reads 0.07 LSB of DNL and 0.10 LSB of INL (`make model-sweep STEP=0.015625` on a copy of the tt parameters with `noise_v = 0`, run outside CI).
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| Drawn core (capacitors, reference unit, steering, followers, comparator pair) | 30,547 um2 (242.7 um by 125.9 um) | layout/tafslope_core.tcl, DRC and LVS clean |
+| Control logic, standard cells | @CELL_AREA@ um2 (@DIE_AREA@ um2 of die at 40 % utilisation) | flow |
+| Other analog blocks (conveyor, reference mirror, comparator, bias, drivers) | not drawn yet | |
+
+![Drawn core](layout_core.png)
+
+## Using the converter
+
+Hold RST_N low for at least one clock after power-up, then raise START for one clock edge or more. The code is valid when DONE rises and holds until the next conversion's sample, so you can read it on any later clock edge. With START held high the conversions follow one another. Raise PD to stop a conversion and cut every bias; after PD falls, give the converter 5 us before the next START. VDDA and VDDD must come from one supply, because the drivers switch gates on VDDA.
+
+## What is not yet met
+
+`signoff/pending` lists every figure not met, with its reason. On this design: the comparator's offset and noise and the copy's linearity under mismatch are over the plan's budgets, the comparator's delay spreads more than the plan allows at ss, the sixteen-level code error has not been run on the schematic, and CI takes more CPU time than a 2-core machine can give it in 120 minutes.
