@@ -430,6 +430,12 @@ Residue bench measuring its own history
    (about 300 each and 1,300 a stage), and 60 to 95 CPU-seconds depending on
    the machine's load; the nominal run takes twice that.
 
+Converter readout of a single level
+   A converter run of one level, as the supplies bench makes, stopped with
+   "indexing a scalar": ngspice's ``compose`` makes a one-value list a scalar.
+   The readout is now written level by level, with each level's value typed
+   in.
+
 Demo stopped by the model row
    ``signoff sim ... convert16`` exits non-zero while the model_agreement row
    has no model, which stopped ``make demo`` before it printed the codes. The
@@ -530,6 +536,29 @@ DNL of a noisy sweep
    LSB of DNL and 0.16 LSB of INL on the same parameters. The sweep file
    carries six decimals of the input, since four made the 1/64 LSB steps look
    uneven to the linearity script, which then refused them.
+
+Comparator delay that left out the followers' lag
+   The block runs first timed the comparator from the followers' crossing.
+   When the followers cross, C2 already lies about 2 mV above C1 at tt and ff,
+   because the ramping follower lags its capacitor, which is about 13 ns of
+   the ramp and 0.85 LSB of MSB time that the model would have missed. The
+   delay is now timed from the capacitors' crossing, and the static offset's
+   share (offset times the ramp's seconds a volt) is taken off it, since the
+   model adds the offset on its own.
+
+Planted C2 fault that stopped the model bench
+   With one C2 unit marked dummy in the layout script, the block runs read
+   C2/C1 near 0.76 and a C1-to-C2 gain near 1.76, but the stages after it ran
+   out of order, so the residue deck printed no gains, the model bench
+   stopped, and the CI run counted no row going from pass to fail. The patch
+   stays in ``tests/faults`` as a listed miss. The model's planted fault is
+   now a trip-a reset one-shot with a 20 um resistor in place of 240 um, which
+   cut the reset to 4.8 ns and both gains to about 1.915, and gave 1.0 LSB of
+   DNL, 3.8 LSB of INL and 3 missing codes at tt. Two milder slips were tried
+   first and left the model's rows met: a C2 reset switch of 1.5 um in place
+   of 4 um (gains 2.0014 and 2.0016) and a one-shot resistor of 80 um (reset
+   11.5 ns, gains 2.0047 and 2.0044, DNL 0.25 LSB); 40 um gave 6.8 ns, gains
+   near 1.987 and DNL 0.43 LSB.
 
 Control logic flow
 ------------------
