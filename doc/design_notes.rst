@@ -340,18 +340,25 @@ CI over its CPU budget
    1. A 20 ns maximum step in the converter benches (first cut's benches).
       The codes of solver_check and of convert8 at ss held, but the runs took
       as long, so the step stayed at 10 ns. With back-to-back conversions a
-      20 ns step moved three of the thirty convert8 codes by one (5.5 LSB at
-      tt, 110.5 and 250.5 LSB at ss), so it is not used.
+      20 ns step moved three of the thirty convert8 codes by one against the
+      10 ns CI run (5.5 LSB at tt, 250.5 LSB at ss, 180.5 LSB at ff), so it is
+      not used.
    2. Back-to-back conversions. Each converter run now converts up to five
       levels, and each START follows the last DONE by 4 us, the same settling
       time the photocurrent had before, so the idle tail of every 50 us slot,
       the tail after the last DONE (the run stops there) and three of every
       five power-ups are gone. A two-level run fell from 38,580 to 35,252
       time points, and convert8 at three corners from 15 runs to 6 (34.8
-      CPU-minutes with three runs sharing the machine). Every convert8 code
-      stayed as it was, and of the sixteen convert16 codes only 203.5 LSB
-      moved, from 196 to 197 (it lies 0.3 LSB from the fitted line), which
-      left the code error at 0.73 LSB. The core's own gain bench now runs the residue deck
+      CPU-minutes with three runs sharing the machine). Three codes moved by
+      one against the isolated conversions: convert8's 110.5 LSB at ss (112
+      to 113) and 180.5 LSB at ff (172 to 171), and convert16's 203.5 LSB
+      (196 to 197). Each lies within half an LSB of a code edge on the fitted
+      line, and the code errors went to 0.86, 0.71 and 0.57 LSB (tt, ss, ff)
+      and stayed at 0.73 LSB for sixteen levels. A conversion now starts 6 us
+      after the last one ended instead of about 20 us, so some state of the
+      previous conversion still settles by a fraction of an LSB; what it is
+      has not been traced. A first comparison had read every convert8 code
+      unchanged, but that run had device bypass on (attempt 3). The core's own gain bench now runs the residue deck
       once, without its half-step pass, which the macro's residue rows keep.
    3. Device bypass (``.options bypass=1``) took a quarter off a residue run
       and a converter run, but it moved the code of 40.5 LSB at tt from 43 to
@@ -363,8 +370,12 @@ CI over its CPU budget
    5. A clock made of a smooth tanh edge in place of the pulse source, to
       spare the solver its restarts at the pulse's corners, made a run slower.
 
-   The budget stays unmet in ``signoff/pending``. What remains is the number
-   of nodes that the drivers flip at each event.
+   With the model bench at three corners, the flow, the logic bench and three
+   planted faults added, two clean-clone CI runs of this cut took 246.2 and
+   297.9 CPU-minutes (38 and 46 minutes of wall time on 8 cores); the same
+   work varies by a fifth between runs on this machine. The budget stays
+   unmet in ``signoff/pending``. What remains is the number of nodes that the
+   drivers flip at each event.
 
 Benches
 -------

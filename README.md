@@ -41,19 +41,19 @@ Every block is hand-written SPICE on the sky130A PDK, the control logic is Syste
 
 ## Results
 
-Every figure in the first table comes from one `.ci/run` of this cut on a clean clone (`make test`). The core is drawn, and every bench lists it, so those figures come from the extracted core (capacitance only) with the other five blocks on their schematics. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C).
+Every figure in the first table comes from one `.ci/run` of this cut on a clean clone with an empty HOME (commit d0eaea1, `make test`), which ended SIGNOFF PASS on both configurations. The core is drawn, and every bench lists it, so the transistor figures come from the extracted core (capacitance only) with the other five blocks on their schematics. The model's figures come from the real-number model on parameters that block runs of the same netlists gave at the same corner, and the flow's from the OpenROAD flow of the control logic. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C).
 
 | Figure | Limit | Extracted core | Bench and corners |
 |---|---|---|---|
 | Code error after an endpoint fit, 16 levels | at most 1 LSB | 0.73 LSB | convert16, tt |
-| Code error after an endpoint fit, 8 levels | at most 2 LSB | 0.86 (tt), 0.86 (ss), 0.57 (ff) LSB | convert8, every corner |
+| Code error after an endpoint fit, 8 levels | at most 2 LSB | 0.86 (tt), 0.71 (ss), 0.57 (ff) LSB | convert8, every corner |
 | Dark code (own row) | 1 to 15 | 5 (tt), 7 (ss), 3 (ff) | convert8, every corner |
 | Code of 4 Iref (own row) | at most 254 | 246 (tt), 251 (ss), 242 (ff) | convert8, every corner |
 | Residue gain, C1 to C2 | 2 +-0.3 % | 2.0008 to 2.0038 over 60 samples | residue, 20 samples at every corner |
 | Residue gain, C2 to C1 | 2 +-0.3 % | 2.0001 to 2.0029 over 60 samples | residue, 20 samples at every corner |
 | Residue gain, core alone, nominal | 2 +-0.3 % | 2.0009 to 2.0029 | core_gain, every corner (core configuration) |
 | Residue gain change at half the step (own row) | at most 0.001 | 0.00033 worst (ss) | residue, nominal, every corner |
-| Active power at 1 MHz, photocurrent excluded | at most 60 uW (stretch 30 uW) | 24.6 uW (VDDA 14.24 uA, VDDD 0.43 uA, mid-scale) | power, tt; the logic is in d_cosim and draws nothing |
+| Active power at 1 MHz, photocurrent excluded | at most 60 uW (stretch 30 uW) | 24.6 uW (VDDA 14.24 uA, VDDD 0.43 uA, mid-scale) | power, tt; the logic is in d_cosim and draws nothing, and the flow estimates it at 7.48 uW (fast Liberty corner, default activity) |
 | Power-down current, VDDA with IREF plus VDDD | at most 50 nA | 2.0 nA (VDDA 1.12 nA, VDDD 0.88 nA, IREF pin 0.009 nA) | powerdown, ff |
 | Code shift 5 us after PD released mid-clock | at most 1 LSB | 0 LSB at every corner | wake, every corner |
 | Code after x = 6, and shift of the next conversion | 255, and at most 1 LSB | 255 and 0 LSB at every corner | wake, every corner |
@@ -61,9 +61,13 @@ Every figure in the first table comes from one `.ci/run` of this cut on a clean 
 | Code shift with VDDD 50 mV above and below VDDA (own row) | at most 1 LSB | 0 LSB | supplies, ff |
 | Conveyor phase margin, zero and full-scale input | at least 45 deg | 49.2 deg worst (ss, zero input) | conveyor, every corner (conveyor and bias only) |
 | Bias start-up, PD release and supply ramp | at most 5 us | 0.66 us worst (ss) | startup, every corner (bias only) |
-| DNL, INL, missing codes, longest conversion | model rows | not built | model |
-| Model against transistors | at most 1 LSB | not built | convert16 |
-| Logic flow | flow rows | not built | flow |
+| DNL, model on block parameters of the same corner | at most 0.5 LSB (stretch 0.3) | 0.18 (tt), 0.16 (ss), 0.22 (ff) LSB | model, every corner |
+| INL, endpoint fit, model | at most 1 LSB | 0.16 (tt), 0.35 (ss), 0.26 (ff) LSB | model, every corner |
+| Missing codes, longest conversion, model | none, at most 60 cycles | none, 47 cycles at every corner | model, every corner |
+| Model against transistors, 16 levels | at most 1 LSB | 1 LSB (the model codes four levels one higher) | convert16, tt |
+| Logic testbench: failures, unknown outputs after reset, longest conversion | 0, 0, at most 60 cycles | 0, 0, 40 cycles | logic (RTL and model) |
+| Logic flow: routing and antenna violations | 0 | 0 and 0 | flow |
+| Logic flow: setup and hold slack, 5 % derate | at least 0 ns | setup 8.585 (slow) and 9.465 ns (fast), hold 0.626 (slow) and 0.155 ns (fast) | flow; slow ss 100 C 1.60 V, fast ff -40 C 1.95 V Liberty |
 
 The sixteen-level code error is specified on the schematic. The same levels have not been run with `--schematic` on this cut; the first cut's schematic run gave 0.00 LSB, with the pedestal and gain of that cut.
 
@@ -71,7 +75,7 @@ The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LV
 
 ![Drawn core](doc/layout_core.png)
 
-The CI run that made these figures took 36 minutes of wall time on 8 cores. A second clean-clone run of the same circuits, with the CPU report mended, took 39 minutes and 256.5 CPU-minutes, over the 200 CPU-minutes that a 2-core machine can run in 120 minutes; `signoff/pending` lists it with its causes.
+The CI run that made these figures took 46 minutes of wall time on 8 cores and 297.9 CPU-minutes, and the run before it, on the same circuits, 38 minutes and 246.2 CPU-minutes. Both are over the 200 CPU-minutes that a 2-core machine can run in 120 minutes; `signoff/pending` lists it with its causes.
 
 Figures from block benches and records run outside CI, each on the schematic of the blocks it lists:
 

@@ -2,7 +2,7 @@
 
 tafslope is an 8-bit current-input analog-to-digital converter for the photodiode channel of a wearable heart-rate and SpO2 chip on SKY130 at 1.8 V. It converts a photocurrent of 0 to 4 times a 0.5 uA reference current in at most 47 cycles of a 1 MHz clock, and draws a few nanoamperes in power-down, so you can wake it for each LED pulse and let it sleep in between. The ports and the code equation are in the [README](../README.md).
 
-Each figure below names the run that made it and the netlist it ran on. "Extracted" means the drawn core extracted with its capacitances and the other five blocks on their schematics, "model" means the real-number model on parameters from block runs at the same corner, and "flow" means the control logic through the OpenROAD flow. Unless a row says otherwise the figures come from one `.ci/run` of the committed design on a clean clone (@CI_RUN@). The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C).
+Each figure below names the run that made it and the netlist it ran on. "Extracted" means the drawn core extracted with its capacitances and the other five blocks on their schematics, "model" means the real-number model on parameters from block runs at the same corner, and "flow" means the control logic through the OpenROAD flow. Unless a row says otherwise the figures come from one `.ci/run` of the committed design on a clean clone (commit d0eaea1; SIGNOFF PASS on both configurations). The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C).
 
 ## Operating conditions
 
@@ -21,23 +21,27 @@ Each figure below names the run that made it and the netlist it ran on. "Extract
 |---|---|---|---|---|---|
 | Resolution | 8 | 8 | 8 | bit | |
 | Input LSB (IREF/64) | 7.81 | 7.81 | 7.81 | nA | |
-| Code gain of the copy | @GAIN@ | | code/LSB | model bench's block runs, extracted |
-| Code of a dark input | @DARK@ | | convert8, extracted |
-| Code of 4 IREF | @FULL@ | | convert8, extracted |
-| DNL, largest | @DNL@ | LSB | model bench, 16,794 conversions from 0 to 4.1 IREF |
-| INL, largest, endpoint fit | @INL@ | LSB | model bench |
-| Missing codes | @MISSING@ | | model bench |
-| Code error, 8 levels, endpoint fit | @C8@ | LSB | convert8, extracted |
-| Code error, 16 levels, endpoint fit | @C16@ | | | LSB | convert16, extracted (the specification states it on the schematic, which was not run on this design) |
-| Model against transistors, 16 levels | @AGREE@ | | | LSB | convert16, extracted and model |
-| Residue gain, 20 mismatch samples a corner | @RES12@ | | residue, extracted |
-| Comparator input noise, 10 kHz to 10 MHz | @NOISE@ | mV rms | `.noise` estimate in the model bench, schematic comparator behind the extracted followers |
-| Longest conversion | @CYCLES@ | cycles | model bench; the logic bench gives @LOGIC_CYCLES@ |
-| Active power, mid-scale, photocurrent excluded | @POWER@ | | | uW | power, extracted; the logic draws nothing in the bench |
-| Control logic power | @LOGIC_POWER@ | | | uW | flow, @LOGIC_POWER_CORNER@, the flow's default switching activity |
-| Power-down current, VDDA with IREF plus VDDD | | | @PD@ | nA | powerdown, extracted |
-| Code shift of a conversion 5 us after PD release | @WAKE@ | LSB | wake, extracted |
-| Code shift with VDDD 50 mV above and below VDDA | | | @SUPPLY@ | LSB | supplies, extracted |
+| Gain of the photocurrent copy | 0.9375 | 0.9371 | 0.9385 | | model bench's block runs, schematic conveyor |
+| Code of a dark input | 5 | 7 | 3 | | convert8, extracted |
+| Code of 4 IREF | 246 | 251 | 242 | | convert8, extracted |
+| DNL, largest | 0.18 | 0.16 | 0.22 | LSB | model, 16,794 conversions from 0 to 4.1 IREF |
+| INL, largest, endpoint fit | 0.16 | 0.35 | 0.26 | LSB | model |
+| Missing codes | 0 | 0 | 0 | | model |
+| Code error after an endpoint fit, 8 levels | 0.86 | 0.71 | 0.57 | LSB | convert8, extracted |
+| Code error after an endpoint fit, 16 levels | 0.73 | | | LSB | convert16, extracted (the specification states it on the schematic, which was not run on this design) |
+| Model against transistors, 16 levels | 1 | | | LSB | convert16, extracted and model |
+| Residue gain C1 to C2, 20 mismatch samples | 2.0015 to 2.0029 | 2.0008 to 2.0020 | 2.0025 to 2.0038 | | residue, extracted |
+| Residue gain C2 to C1, 20 mismatch samples | 2.0011 to 2.0021 | 2.0001 to 2.0018 | 2.0018 to 2.0029 | | residue, extracted |
+| Comparator input noise, 10 kHz to 10 MHz | 0.44 | 0.38 | 0.52 | mV rms | `.noise` estimate in the model bench, schematic comparator |
+| Comparator delay, trip at 0 V and at 0.75 V | 63.7, 64.2 | 78.1, 89.1 | 49.5, 50.6 | ns | model bench, from the capacitors' crossing |
+| Longest conversion | 47 | 47 | 47 | cycles | model; the logic bench gives 40 |
+| Active power, mid-scale, photocurrent excluded | 24.6 | | | uW | power, extracted (VDDA 14.24 uA, VDDD 0.43 uA) |
+| Control logic power | 7.48 | | | uW | flow, fast Liberty corner (ff, -40 C, 1.95 V), the flow's default switching activity |
+| Power-down current, VDDA with IREF plus VDDD | | | 2.0 | nA | powerdown, extracted |
+| Code shift of a conversion 5 us after PD release | 0 | 0 | 0 | LSB | wake, extracted |
+| Code shift with VDDD 50 mV above and below VDDA | | | 0 | LSB | supplies, extracted |
+| Conveyor phase margin, zero input | 59.1 | 49.2 | 71.8 | deg | conveyor, schematic |
+| Bias start-up, the later of PD release and a supply ramp | 0.55 | 0.66 | 0.47 | us | startup, schematic |
 
 ## Linearity
 
@@ -52,14 +56,14 @@ Most of what you see is the comparator's noise, about 0.3 LSB rms on every trans
 | Part | Area | Source |
 |---|---|---|
 | Drawn core (capacitors, reference unit, steering, followers, comparator pair) | 30,547 um2 (242.7 um by 125.9 um) | layout/tafslope_core.tcl, DRC and LVS clean |
-| Control logic, standard cells | @CELL_AREA@ um2 (@DIE_AREA@ um2 of die at 40 % utilisation) | flow |
+| Control logic, standard cells | 3,500 um2 of cells, 8,040 um2 of die at 40 % utilisation | flow |
 | Other analog blocks (conveyor, reference mirror, comparator, bias, drivers) | not drawn yet | |
 
 ![Drawn core](layout_core.png)
 
 ## Using the converter
 
-Hold RST_N low for at least one clock after power-up, then raise START for one clock edge or more. The code is valid when DONE rises and holds until the next conversion's sample, so you can read it on any later clock edge. With START held high the conversions follow one another. Raise PD to stop a conversion and cut every bias; after PD falls, give the converter 5 us before the next START. VDDA and VDDD must come from one supply, because the drivers switch gates on VDDA.
+Hold RST_N low for at least one clock after power-up, then raise START for one clock edge or more. CODE is valid from the rising edge of DONE until the next conversion ends, and DONE falls when the next conversion takes its sample, so you can read CODE on any clock edge in between. With START held high the conversions follow one another. Raise PD to stop a conversion and cut every bias; after PD falls, give the converter 5 us before the next START. VDDA and VDDD must come from one supply, because the drivers switch gates on VDDA.
 
 ## What is not yet met
 
