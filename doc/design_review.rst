@@ -240,9 +240,10 @@ cover belongs to a part that is not built yet point at the entry in
        120 minutes; the converter bench's own parallel runs oversubscribed the
        cores.
      - The converter bench runs a quarter as many decks at once as the
-       machine has cores, and ``.ci/run`` prints its CPU time. Not yet met:
-       the clean-clone run of this cut took 256.5 CPU-minutes
-       (``ci-cpu`` in ``signoff/pending``).
+       machine has cores, up to five conversions back to back in each, and
+       ``.ci/run`` prints its CPU time. Not yet met: the last clean-clone runs
+       took 246.2 and 297.9 CPU-minutes with the model, the flow and three
+       planted faults (``ci-cpu`` in ``signoff/pending``).
      - The CPU time printed by ``.ci/run``
    * - 27
      - serious
