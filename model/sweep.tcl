@@ -48,19 +48,8 @@ if {[catch {exec vvp -n $image +params=$params +out=$sweep +step_lsb=$step >@std
 }
 
 # Figures
-if {[catch {
-    set data [linearity::read_sweep $sweep]
-    set result [linearity::figures [dict get $data inputs] [dict get $data codes]]
-    set longest [linearity::cycles_max [dict get $data cycles]]
-} message]} {
-    puts stderr "sweep: $message"
+if {[catch {linearity::report $sweep} text]} {
+    puts stderr "sweep: $text"
     exit 1
 }
-puts "conversions = [llength [dict get $data codes]]"
-puts "codes_fitted = [expr {[dict get $result top] - [dict get $result bottom] + 1}]"
-puts [format "dnl_lsb = %.4f" [expr {abs([dict get $result dnl])}]]
-puts "dnl_code = [dict get $result dnl_code]"
-puts [format "inl_lsb = %.4f" [expr {abs([dict get $result inl])}]]
-puts "inl_code = [dict get $result inl_code]"
-puts "missing_codes = [dict get $result missing]"
-puts "cycles_max = $longest"
+puts $text

@@ -177,28 +177,34 @@ proc linearity::cycles_max {cycles} {
     return $longest
 }
 
+# Figures of one sweep file as name = value lines
+proc linearity::report {path} {
+    set sweep [read_sweep $path]
+    set result [figures [dict get $sweep inputs] [dict get $sweep codes]]
+    set longest [cycles_max [dict get $sweep cycles]]
+    set lines {}
+    lappend lines "conversions = [llength [dict get $sweep codes]]"
+    lappend lines "codes_fitted = [expr {[dict get $result top] - [dict get $result bottom] + 1}]"
+    lappend lines [format "dnl_lsb = %.4f" [expr {abs([dict get $result dnl])}]]
+    lappend lines [format "dnl_signed_lsb = %.4f" [dict get $result dnl]]
+    lappend lines "dnl_code = [dict get $result dnl_code]"
+    lappend lines [format "inl_lsb = %.4f" [expr {abs([dict get $result inl])}]]
+    lappend lines [format "inl_signed_lsb = %.4f" [dict get $result inl]]
+    lappend lines "inl_code = [dict get $result inl_code]"
+    lappend lines "missing_codes = [dict get $result missing]"
+    lappend lines "cycles_max = $longest"
+    return [join $lines \n]
+}
+
 # Print the figures of one sweep file
 if {[info exists argv0] && [file tail $argv0] eq "linearity.tcl"} {
     if {[llength $argv] != 1} {
         puts stderr "usage: tclsh linearity.tcl SWEEP_FILE"
         exit 2
     }
-    if {[catch {
-        set sweep [linearity::read_sweep [lindex $argv 0]]
-        set result [linearity::figures [dict get $sweep inputs] [dict get $sweep codes]]
-        set longest [linearity::cycles_max [dict get $sweep cycles]]
-    } message]} {
-        puts stderr "linearity: $message"
+    if {[catch {linearity::report [lindex $argv 0]} text]} {
+        puts stderr "linearity: $text"
         exit 1
     }
-    puts "conversions = [llength [dict get $sweep codes]]"
-    puts "codes_fitted = [expr {[dict get $result top] - [dict get $result bottom] + 1}]"
-    puts [format "dnl_lsb = %.4f" [expr {abs([dict get $result dnl])}]]
-    puts [format "dnl_signed_lsb = %.4f" [dict get $result dnl]]
-    puts "dnl_code = [dict get $result dnl_code]"
-    puts [format "inl_lsb = %.4f" [expr {abs([dict get $result inl])}]]
-    puts [format "inl_signed_lsb = %.4f" [dict get $result inl]]
-    puts "inl_code = [dict get $result inl_code]"
-    puts "missing_codes = [dict get $result missing]"
-    puts "cycles_max = $longest"
+    puts $text
 }
