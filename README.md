@@ -95,14 +95,14 @@ Figures from block benches and records run outside CI, each on the schematic of 
 
 ## Getting started
 
-You need `signoff`, the project's sign-off command, on the PATH, with ngspice 45 (with d_cosim and `vlnggen`), Verilator, the sky130A PDK in `$PDK_ROOT`, tclsh with tcllib, make and g++. `.ci/run` installs the Debian packages among these. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is listed in `signoff/pending`.
+You need `signoff`, the project's sign-off command, on the PATH, with ngspice 45 (with d_cosim and `vlnggen`), Verilator, Icarus Verilog, Magic, the OpenROAD flow scripts under `/opt/orfs/flow` with OpenROAD and Yosys, the sky130A PDK in `$PDK_ROOT`, tclsh with tcllib, make and g++ (and ImageMagick for `make datasheet-plots`). `.ci/run` installs the Debian packages among these. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is listed in `signoff/pending`.
 
 Two commands do everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make demo` | Builds the control logic and converts the sixteen convert16 levels on transistors at the typical corner, then prints the input, the ideal code and the code |
-| `make test` | Runs the tests of the project's own measurement code, draws the core, then `signoff run signoff/tafslope_core.toml` (DRC, LVS, extraction and the core's gain) and `signoff run signoff/tafslope.toml` (every bench at every corner, on the extracted core) |
+| `make test` | Runs the tests of the project's own measurement code, draws the core, then `signoff run signoff/tafslope_core.toml` (DRC, LVS, extraction and the core's gain) and `signoff run signoff/tafslope.toml` (every bench at every corner, on the extracted core, with the model, the logic bench, the flow and the planted faults) |
 
 Longer runs outside CI write their summaries to `doc/records`, failures included:
 
