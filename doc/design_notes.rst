@@ -371,9 +371,9 @@ CI over its CPU budget
       spare the solver its restarts at the pulse's corners, made a run slower.
 
    With the model bench at three corners, the flow, the logic bench and three
-   planted faults added, two clean-clone CI runs of this cut took 246.2 and
-   297.9 CPU-minutes (38 and 46 minutes of wall time on 8 cores); the same
-   work varies by a fifth between runs on this machine. The budget stays
+   planted faults added, three clean-clone CI runs of this cut took 246.2,
+   297.9 and 287.7 CPU-minutes (38, 46 and 44 minutes of wall time on 8
+   cores); the same work varies by a fifth between runs on this machine. The budget stays
    unmet in ``signoff/pending``. What remains is the number of nodes that the
    drivers flip at each event.
 

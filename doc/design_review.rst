@@ -242,7 +242,7 @@ cover belongs to a part that is not built yet point at the entry in
      - The converter bench runs a quarter as many decks at once as the
        machine has cores, up to five conversions back to back in each, and
        ``.ci/run`` prints its CPU time. Not yet met: the last clean-clone runs
-       took 246.2 and 297.9 CPU-minutes with the model, the flow and three
+       took 246.2 to 297.9 CPU-minutes with the model, the flow and three
        planted faults (``ci-cpu`` in ``signoff/pending``).
      - The CPU time printed by ``.ci/run``
    * - 27

@@ -41,7 +41,7 @@ Every block is hand-written SPICE on the sky130A PDK, the control logic is Syste
 
 ## Results
 
-Every figure in the first table comes from one `.ci/run` of this cut on a clean clone with an empty HOME (commit d0eaea1, `make test`), which ended SIGNOFF PASS on both configurations. The core is drawn, and every bench lists it, so the transistor figures come from the extracted core (capacitance only) with the other five blocks on their schematics. The model's figures come from the real-number model on parameters that block runs of the same netlists gave at the same corner, and the flow's from the OpenROAD flow of the control logic. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C).
+Every figure in the first table comes from one `.ci/run` of this cut on a clean clone with an empty HOME (commit 0abe7ba, `make test`), which ended SIGNOFF PASS on both configurations; the run of commit d0eaea1 gave the same figures. The core is drawn, and every bench lists it, so the transistor figures come from the extracted core (capacitance only) with the other five blocks on their schematics. The model's figures come from the real-number model on parameters that block runs of the same netlists gave at the same corner, and the flow's from the OpenROAD flow of the control logic. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C).
 
 | Figure | Limit | Extracted core | Bench and corners |
 |---|---|---|---|
@@ -75,7 +75,7 @@ The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LV
 
 ![Drawn core](doc/layout_core.png)
 
-The CI run that made these figures took 46 minutes of wall time on 8 cores and 297.9 CPU-minutes, and the run before it, on the same circuits, 38 minutes and 246.2 CPU-minutes. Both are over the 200 CPU-minutes that a 2-core machine can run in 120 minutes; `signoff/pending` lists it with its causes.
+The CI run that made these figures took 44 minutes of wall time on 8 cores and 287.7 CPU-minutes, and the two before it, on the same circuits, 46 minutes and 297.9 CPU-minutes and 38 minutes and 246.2 CPU-minutes. All are over the 200 CPU-minutes that a 2-core machine can run in 120 minutes; `signoff/pending` lists it with its causes.
 
 Figures from block benches and records run outside CI, each on the schematic of the blocks it lists:
 

@@ -2,7 +2,7 @@
 
 tafslope is an 8-bit current-input analog-to-digital converter for the photodiode channel of a wearable heart-rate and SpO2 chip on SKY130 at 1.8 V. It converts a photocurrent of 0 to 4 times a 0.5 uA reference current in at most 47 cycles of a 1 MHz clock, and draws a few nanoamperes in power-down, so you can wake it for each LED pulse and let it sleep in between. The ports and the code equation are in the [README](../README.md).
 
-Each figure below names the run that made it and the netlist it ran on. "Extracted" means the drawn core extracted with its capacitances and the other five blocks on their schematics, "model" means the real-number model on parameters from block runs at the same corner, and "flow" means the control logic through the OpenROAD flow. Unless a row says otherwise the figures come from one `.ci/run` of the committed design on a clean clone (commit d0eaea1; SIGNOFF PASS on both configurations). The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C).
+Each figure below names the run that made it and the netlist it ran on. "Extracted" means the drawn core extracted with its capacitances and the other five blocks on their schematics, "model" means the real-number model on parameters from block runs at the same corner, and "flow" means the control logic through the OpenROAD flow. Unless a row says otherwise the figures come from one `.ci/run` of the committed design on a clean clone (commit 0abe7ba; SIGNOFF PASS on both configurations). The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C).
 
 ## Operating conditions
 
