@@ -18,6 +18,7 @@ source [file join $root scripts runs.tcl]
 source [file join $root scripts linearity.tcl]
 source [file join $root benches model_blocks.tcl]
 
+# sequence.spice counts DONE edges on three bits, so a group holds seven levels at most
 set group_most 5
 # signoff already runs benches side by side on every core, so take a quarter of them
 if {[info exists env(TAFSLOPE_JOBS)]} {

@@ -143,28 +143,3 @@ proc model_blocks::measure {header netlist dir {jobs 2}} {
     close $stream
     return [model_params::read_file [file join $dir model.params]]
 }
-
-if {[info exists argv0] && [file tail $argv0] eq "model_blocks.tcl"} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)]} {
-            puts stderr "model_blocks: $name is not set; run this bench through signoff or set it"
-            exit 1
-        }
-    }
-
-    # Two runs at once at most, fewer if TAFSLOPE_JOBS asks
-    set jobs 2
-    if {[info exists env(TAFSLOPE_JOBS)]} {
-        if {![string is integer -strict $env(TAFSLOPE_JOBS)] || $env(TAFSLOPE_JOBS) < 1} {
-            puts stderr "model_blocks: TAFSLOPE_JOBS must be a whole number of at least 1"
-            exit 1
-        }
-        set jobs [expr {min(2, $env(TAFSLOPE_JOBS))}]
-    }
-
-    if {[catch {model_blocks::measure $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR) $jobs} params]} {
-        puts stderr "model_blocks: $params"
-        exit 1
-    }
-    puts [model_params::format $params]
-}
