@@ -22,10 +22,11 @@ ciref iref 0 1p
 icopy vdda icopy 0.5u
 
 * sequence timing
-* Each sequence is init, the MSB trip and one or two stages. Stage 1 (C1 to C2) always follows
-* the MSB trip, and stage 2 (C2 to C1) is measured only after a stage 1 of the middle length,
-* so every measured stage has the same history. The long init lets vcas_u settle between
-* sequences.
+* Each sequence is init, the MSB trip and two stages, stage 1 (C1 to C2) and stage 2 (C2 to C1).
+* The three sequences take each length once in each stage and pair them differently, so stage 2's
+* gain is fitted with the length of the stage 1 before it as a second term (C2 starts its time to
+* voltage from a reset residue that depends on its previous level). The long init lets vcas_u
+* settle between sequences.
 .param settle=3u idle=1.5u msb_width=0.3u clrb_width=0.3u
 .param lshort=1.0u lmid=1.45u llong=1.9u
 * time from a clrb edge to the start of the next time to voltage, 2L plus about this
@@ -33,38 +34,28 @@ icopy vdda icopy 0.5u
 * An offset of 4 sigma delays the MSB trip by about 0.2 us, and stage 2 then runs that much
 * longer, so each sequence leaves 1 us after its last trip is due.
 .param finish=1u
-.param start_p={settle}
-.param edge_p1={start_p + idle + 0.06u + lshort}
-.param end_p={edge_p1 + 2*lshort + finish}
-.param start_r1={end_p}
-.param edge_r11={start_r1 + idle + 0.06u + lmid}
-.param edge_r12={edge_r11 + 2*lmid + stage_rest + lshort}
-.param end_r1={edge_r12 + 2*lshort + finish}
-.param start_r2={end_r1}
-.param edge_r21={start_r2 + idle + 0.06u + lmid}
-.param edge_r22={edge_r21 + 2*lmid + stage_rest + lmid}
-.param end_r2={edge_r22 + 2*lmid + finish}
-.param start_r3={end_r2}
-.param edge_r31={start_r3 + idle + 0.06u + lmid}
-.param edge_r32={edge_r31 + 2*lmid + stage_rest + llong}
-.param end_r3={edge_r32 + 2*llong + finish}
-.param start_q={end_r3}
-.param edge_q1={start_q + idle + 0.06u + llong}
-.param end_q={edge_q1 + 2*llong + finish}
-.param tstop={end_q}
-.csparam start_p={start_p}
-.csparam edge_p1={edge_p1}
-.csparam start_r1={start_r1}
-.csparam edge_r11={edge_r11}
-.csparam edge_r12={edge_r12}
-.csparam start_r2={start_r2}
-.csparam edge_r21={edge_r21}
-.csparam edge_r22={edge_r22}
-.csparam start_r3={start_r3}
-.csparam edge_r31={edge_r31}
-.csparam edge_r32={edge_r32}
-.csparam start_q={start_q}
-.csparam edge_q1={edge_q1}
+.param start_a={settle}
+.param edge_a1={start_a + idle + 0.06u + lshort}
+.param edge_a2={edge_a1 + 2*lshort + stage_rest + lmid}
+.param end_a={edge_a2 + 2*lmid + finish}
+.param start_b={end_a}
+.param edge_b1={start_b + idle + 0.06u + lmid}
+.param edge_b2={edge_b1 + 2*lmid + stage_rest + llong}
+.param end_b={edge_b2 + 2*llong + finish}
+.param start_c={end_b}
+.param edge_c1={start_c + idle + 0.06u + llong}
+.param edge_c2={edge_c1 + 2*llong + stage_rest + lshort}
+.param end_c={edge_c2 + 2*lshort + finish}
+.param tstop={end_c}
+.csparam start_a={start_a}
+.csparam edge_a1={edge_a1}
+.csparam edge_a2={edge_a2}
+.csparam start_b={start_b}
+.csparam edge_b1={edge_b1}
+.csparam edge_b2={edge_b2}
+.csparam start_c={start_c}
+.csparam edge_c1={edge_c1}
+.csparam edge_c2={edge_c2}
 .csparam tstop={tstop}
 
 * logic stand-in
@@ -72,36 +63,26 @@ icopy vdda icopy 0.5u
 .param cw={clrb_width}
 .param ns=1n
 vinit init_src 0 pwl(0 {vdd}
-+ {start_p+idle} {vdd} {start_p+idle+ns} 0
-+ {start_r1} 0 {start_r1+ns} {vdd}
-+ {start_r1+idle} {vdd} {start_r1+idle+ns} 0
-+ {start_r2} 0 {start_r2+ns} {vdd}
-+ {start_r2+idle} {vdd} {start_r2+idle+ns} 0
-+ {start_r3} 0 {start_r3+ns} {vdd}
-+ {start_r3+idle} {vdd} {start_r3+idle+ns} 0
-+ {start_q} 0 {start_q+ns} {vdd}
-+ {start_q+idle} {vdd} {start_q+idle+ns} 0)
++ {start_a+idle} {vdd} {start_a+idle+ns} 0
++ {start_b} 0 {start_b+ns} {vdd}
++ {start_b+idle} {vdd} {start_b+idle+ns} 0
++ {start_c} 0 {start_c+ns} {vdd}
++ {start_c+idle} {vdd} {start_c+idle+ns} 0)
 vmsb msb_src 0 pwl(0 0
-+ {start_p+idle} 0 {start_p+idle+ns} {vdd} {start_p+idle+mw} {vdd} {start_p+idle+mw+ns} 0
-+ {start_r1+idle} 0 {start_r1+idle+ns} {vdd} {start_r1+idle+mw} {vdd} {start_r1+idle+mw+ns} 0
-+ {start_r2+idle} 0 {start_r2+idle+ns} {vdd} {start_r2+idle+mw} {vdd} {start_r2+idle+mw+ns} 0
-+ {start_r3+idle} 0 {start_r3+idle+ns} {vdd} {start_r3+idle+mw} {vdd} {start_r3+idle+mw+ns} 0
-+ {start_q+idle} 0 {start_q+idle+ns} {vdd} {start_q+idle+mw} {vdd} {start_q+idle+mw+ns} 0)
++ {start_a+idle} 0 {start_a+idle+ns} {vdd} {start_a+idle+mw} {vdd} {start_a+idle+mw+ns} 0
++ {start_b+idle} 0 {start_b+idle+ns} {vdd} {start_b+idle+mw} {vdd} {start_b+idle+mw+ns} 0
++ {start_c+idle} 0 {start_c+idle+ns} {vdd} {start_c+idle+mw} {vdd} {start_c+idle+mw+ns} 0)
 varm arm_src 0 pwl(0 0
-+ {edge_p1} 0 {edge_p1+ns} {vdd} {end_p} {vdd} {end_p+ns} 0
-+ {edge_r11} 0 {edge_r11+ns} {vdd} {end_r1} {vdd} {end_r1+ns} 0
-+ {edge_r21} 0 {edge_r21+ns} {vdd} {end_r2} {vdd} {end_r2+ns} 0
-+ {edge_r31} 0 {edge_r31+ns} {vdd} {end_r3} {vdd} {end_r3+ns} 0
-+ {edge_q1} 0 {edge_q1+ns} {vdd} {end_q} {vdd} {end_q+ns} 0)
++ {edge_a1} 0 {edge_a1+ns} {vdd} {end_a} {vdd} {end_a+ns} 0
++ {edge_b1} 0 {edge_b1+ns} {vdd} {end_b} {vdd} {end_b+ns} 0
++ {edge_c1} 0 {edge_c1+ns} {vdd} {end_c} {vdd} {end_c+ns} 0)
 vclrb clrb_src 0 pwl(0 0
-+ {edge_p1} 0 {edge_p1+ns} {vdd} {edge_p1+cw} {vdd} {edge_p1+cw+ns} 0
-+ {edge_r11} 0 {edge_r11+ns} {vdd} {edge_r11+cw} {vdd} {edge_r11+cw+ns} 0
-+ {edge_r12} 0 {edge_r12+ns} {vdd} {edge_r12+cw} {vdd} {edge_r12+cw+ns} 0
-+ {edge_r21} 0 {edge_r21+ns} {vdd} {edge_r21+cw} {vdd} {edge_r21+cw+ns} 0
-+ {edge_r22} 0 {edge_r22+ns} {vdd} {edge_r22+cw} {vdd} {edge_r22+cw+ns} 0
-+ {edge_r31} 0 {edge_r31+ns} {vdd} {edge_r31+cw} {vdd} {edge_r31+cw+ns} 0
-+ {edge_r32} 0 {edge_r32+ns} {vdd} {edge_r32+cw} {vdd} {edge_r32+cw+ns} 0
-+ {edge_q1} 0 {edge_q1+ns} {vdd} {edge_q1+cw} {vdd} {edge_q1+cw+ns} 0)
++ {edge_a1} 0 {edge_a1+ns} {vdd} {edge_a1+cw} {vdd} {edge_a1+cw+ns} 0
++ {edge_a2} 0 {edge_a2+ns} {vdd} {edge_a2+cw} {vdd} {edge_a2+cw+ns} 0
++ {edge_b1} 0 {edge_b1+ns} {vdd} {edge_b1+cw} {vdd} {edge_b1+cw+ns} 0
++ {edge_b2} 0 {edge_b2+ns} {vdd} {edge_b2+cw} {vdd} {edge_b2+cw+ns} 0
++ {edge_c1} 0 {edge_c1+ns} {vdd} {edge_c1+cw} {vdd} {edge_c1+cw+ns} 0
++ {edge_c2} 0 {edge_c2+ns} {vdd} {edge_c2+cw} {vdd} {edge_c2+cw+ns} 0)
 vsamp samp 0 0
 vpd pd 0 0
 rinit init_src init 1k
@@ -131,33 +112,27 @@ let half = vdd/2
 let maxstep = 20n
 
 * measured stages: clrb edge, the event before the stage, X capacitor
-let edges = vector(8)
-let froms = vector(8)
-let xcap = vector(8)
-let edges[0] = edge_p1
-let froms[0] = start_p
+let edges = vector(6)
+let froms = vector(6)
+let xcap = vector(6)
+let edges[0] = edge_a1
+let froms[0] = start_a
 let xcap[0] = 1
-let edges[1] = edge_r11
-let froms[1] = start_r1
-let xcap[1] = 1
-let edges[2] = edge_r12
-let froms[2] = edge_r11
-let xcap[2] = 2
-let edges[3] = edge_r21
-let froms[3] = start_r2
-let xcap[3] = 1
-let edges[4] = edge_r22
-let froms[4] = edge_r21
-let xcap[4] = 2
-let edges[5] = edge_r31
-let froms[5] = start_r3
-let xcap[5] = 1
-let edges[6] = edge_r32
-let froms[6] = edge_r31
-let xcap[6] = 2
-let edges[7] = edge_q1
-let froms[7] = start_q
-let xcap[7] = 1
+let edges[1] = edge_a2
+let froms[1] = edge_a1
+let xcap[1] = 2
+let edges[2] = edge_b1
+let froms[2] = start_b
+let xcap[2] = 1
+let edges[3] = edge_b2
+let froms[3] = edge_b1
+let xcap[3] = 2
+let edges[4] = edge_c1
+let froms[4] = start_c
+let xcap[4] = 1
+let edges[5] = edge_c2
+let froms[5] = edge_c1
+let xcap[5] = 2
 let stash = vector(4)
 
 * full step, then half step on the nominal circuit only
@@ -175,23 +150,23 @@ while pass < passes
   echo residue: transient with a maximum step of $&step
   tran 1n $&tstop 0 $&step
 
-  let t_in = vector(8)
-  let t_out = vector(8)
-  let part_a = vector(8)
-  let part_b = vector(8)
-  let os_a = vector(8)
-  let os_b = vector(8)
-  let reset_x = vector(8)
-  let off_x0 = vector(8)
-  let off_x1 = vector(8)
-  let off_y0 = vector(8)
-  let off_y1 = vector(8)
-  let vcas_a = vector(8)
-  let vcas_b = vector(8)
-  let delay_a = vector(8)
-  let delay_b = vector(8)
+  let t_in = vector(6)
+  let t_out = vector(6)
+  let part_a = vector(6)
+  let part_b = vector(6)
+  let os_a = vector(6)
+  let os_b = vector(6)
+  let reset_x = vector(6)
+  let off_x0 = vector(6)
+  let off_x1 = vector(6)
+  let off_y0 = vector(6)
+  let off_y1 = vector(6)
+  let vcas_a = vector(6)
+  let vcas_b = vector(6)
+  let delay_a = vector(6)
+  let delay_b = vector(6)
   let k = 0
-  while k < 8
+  while k < 6
     if xcap[k] eq 1
       set cx = c1
       set cy = c2
@@ -277,50 +252,49 @@ while pass < passes
     let k = k + 1
   end
 
-  * gain as the fitted slope of output time on input time
-  let pick_12 = vector(5)
-  let pick_12[1] = 1
-  let pick_12[2] = 3
-  let pick_12[3] = 5
-  let pick_12[4] = 7
-  let pick_21 = vector(3)
-  let pick_21[0] = 2
-  let pick_21[1] = 4
-  let pick_21[2] = 6
-  let in_12 = vector(5)
-  let out_12 = vector(5)
-  let a_12 = vector(5)
-  let b_12 = vector(5)
-  let j = 0
-  while j < 5
-    let k = pick_12[j]
-    let in_12[j] = t_in[k]
-    let out_12[j] = t_out[k]
-    let a_12[j] = part_a[k]
-    let b_12[j] = part_b[k]
-    let j = j + 1
-  end
+  * stage 1 gain as the fitted slope of output time on input time
+  let in_12 = vector(3)
+  let out_12 = vector(3)
+  let a_12 = vector(3)
+  let b_12 = vector(3)
   let in_21 = vector(3)
+  let prior_21 = vector(3)
   let out_21 = vector(3)
   let a_21 = vector(3)
   let b_21 = vector(3)
   let j = 0
   while j < 3
-    let k = pick_21[j]
-    let in_21[j] = t_in[k]
-    let out_21[j] = t_out[k]
-    let a_21[j] = part_a[k]
-    let b_21[j] = part_b[k]
+    let k = 2*j
+    let in_12[j] = t_in[k]
+    let out_12[j] = t_out[k]
+    let a_12[j] = part_a[k]
+    let b_12[j] = part_b[k]
+    let prior_21[j] = t_in[k]
+    let in_21[j] = t_in[k + 1]
+    let out_21[j] = t_out[k + 1]
+    let a_21[j] = part_a[k + 1]
+    let b_21[j] = part_b[k + 1]
     let j = j + 1
   end
   let dx = in_12 - mean(in_12)
   let gain_12 = mean(dx*(out_12 - mean(out_12)))/mean(dx*dx)
   let gain_12_a = mean(dx*(a_12 - mean(a_12)))/mean(dx*dx)
   let gain_12_b = mean(dx*(b_12 - mean(b_12)))/mean(dx*dx)
+
+  * stage 2 gain fitted on its own input time and on the stage 1 input before it
   let dx = in_21 - mean(in_21)
-  let gain_21 = mean(dx*(out_21 - mean(out_21)))/mean(dx*dx)
-  let gain_21_a = mean(dx*(a_21 - mean(a_21)))/mean(dx*dx)
-  let gain_21_b = mean(dx*(b_21 - mean(b_21)))/mean(dx*dx)
+  let dw = prior_21 - mean(prior_21)
+  let sxx = mean(dx*dx)
+  let sww = mean(dw*dw)
+  let sxw = mean(dx*dw)
+  let det = sxx*sww - sxw*sxw
+  let dy = out_21 - mean(out_21)
+  let gain_21 = (sww*mean(dx*dy) - sxw*mean(dw*dy))/det
+  let history_21 = (sxx*mean(dw*dy) - sxw*mean(dx*dy))/det
+  let dy = a_21 - mean(a_21)
+  let gain_21_a = (sww*mean(dx*dy) - sxw*mean(dw*dy))/det
+  let dy = b_21 - mean(b_21)
+  let gain_21_b = (sww*mean(dx*dy) - sxw*mean(dw*dy))/det
   let stash[2*pass] = gain_12
   let stash[2*pass + 1] = gain_21
   let order_errors = errors[0]
@@ -351,13 +325,14 @@ echo gain_12_a = $&gain_12_a
 echo gain_12_b = $&gain_12_b
 echo gain_21_a = $&gain_21_a
 echo gain_21_b = $&gain_21_b
+echo history_21 = $&history_21
 
 * terms at the shortest and longest stage each way
 let picks = vector(4)
 let picks[0] = 0
-let picks[1] = 7
-let picks[2] = 2
-let picks[3] = 6
+let picks[1] = 4
+let picks[2] = 5
+let picks[3] = 3
 let j = 0
 while j < 4
   let k = picks[j]
