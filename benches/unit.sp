@@ -29,7 +29,9 @@ Bibias ibias 0 I = 0.5u*V(bias_on)/{vdd}*(1 - exp(-max(V(ibias), -0.1)/0.05))
 Vsu1 su1 0 PWL(0 0 10u 0 10.001u 1 18.8u 1 18.801u 0)
 Vsu2 su2 0 PWL(0 0 19.8u 0 19.801u 1 22.8u 1 22.801u 0 23.3u 0 23.301u 1 29.1u 1 29.101u 0)
 Vsud sud 0 PWL(0 1 10u 1 10.001u 0 18.8u 0 18.801u 1 19.8u 1 19.801u 0 22.8u 0 22.801u 1 23.3u 1 23.301u 0 29.1u 0 29.101u 1)
-Vsc1 sc1 0 PWL(0 0 29.5u 0 29.501u 1 30.5u 1 30.501u 0)
+* The copy node carries the pedestal segment, so the copy goes onto held C1 while the dump
+* current is read, and the core's VSS pin then carries the unit alone.
+Vsc1 sc1 0 PWL(0 0 9u 0 9.001u 1 10u 1 10.001u 0 29.5u 0 29.501u 1 30.5u 1 30.501u 0)
 
 * steering drivers, 5 kohm to vcas_u when on and to the supply when off
 Bu1_on gu1 vcas_u I = V(su1)*V(gu1,vcas_u)/5k
@@ -50,13 +52,13 @@ Bcd_off vaux gcd I = V(sc1)*V(vaux,gcd)/5k
 Icopy vaux icopy PWL(0 0 29u 0 29.001u 1u)
 
 * reset gates
-Vrst1 rst1_drive 0 PWL(0 {vdd} 10u {vdd} 10.001u 0 15u 0 15.001u {vdd} 15.2u {vdd} 15.201u 0 22.9u 0 22.901u {vdd} 29.5u {vdd} 29.501u 0)
+Vrst1 rst1_drive 0 PWL(0 {vdd} 9u {vdd} 9.001u 0 15u 0 15.001u {vdd} 15.2u {vdd} 15.201u 0 22.9u 0 22.901u {vdd} 29.5u {vdd} 29.501u 0)
 Rrst1 rst1_drive rst1 1k
 Vrst2 rst2_drive 0 PWL(0 {vdd} 19.75u {vdd} 19.751u 0 23u 0 23.001u {vdd} 23.25u {vdd} 23.251u 0 25.3u 0 25.301u {vdd} 25.5u {vdd} 25.501u 0 29.2u 0 29.201u {vdd})
 Rrst2 rst2_drive rst2 1k
 
 * clamps that hold a capacitor at a level while its path current is read
-Vclamp1_on clamp1_on 0 PWL(0 0 10u 0 10.001u 1 15u 1 15.001u 0)
+Vclamp1_on clamp1_on 0 PWL(0 0 9u 0 9.001u 1 15u 1 15.001u 0)
 Vlevel1 level1 0 PWL(0 0.35 12u 0.35 12.001u 0 13u 0 13.001u 0.67 14u 0.67 14.001u 0.78)
 Vclamp1 c1 clamp1 0
 Bclamp1 clamp1 0 I = V(clamp1_on)*V(clamp1,level1)/10
@@ -108,13 +110,17 @@ end
 let dump_current = 1e30
 let c1_current = 1e30
 let c2_current = 1e30
+let pedestal_current = 1e30
 meas tran dump_current avg i(vss) from=9.5u to=10u
+meas tran pedestal_current avg i(vclamp1) from=9.5u to=10u
 meas tran c1_current avg i(vclamp1) from=11.5u to=12u
 meas tran c2_current avg i(vclamp2) from=24.8u to=25.3u
 if (dump_current < 1e29) & (c1_current < 1e29) & (c2_current < 1e29)
   let iu_dump = dump_current*1e6
   let iu_c1 = c1_current*1e6
   let iu_c2 = c2_current*1e6
+  let pedestal_ua = pedestal_current*1e6
+  echo "pedestal_ua = $&pedestal_ua"
   echo "iu_dump = $&iu_dump"
   echo "iu_c1 = $&iu_c1"
   echo "iu_c2 = $&iu_c2"
@@ -264,11 +270,13 @@ if (tk_low > 0) & (tk_high > 0) & (t1_low > 0) & (t1_high > 0) & (c1_current < 1
   echo "copy_ratio = $&copy_ratio"
 end
 
-* time the wake, dump current within 0.1 % of its final value
-if dump_current < 1e29
-  let wake_error = abs(i(vss) - dump_current)/dump_current
+* time the wake, unit and pedestal current within 0.1 % of their value before the copy moves
+let awake_current = 1e30
+meas tran awake_current avg i(vss) from=8.5u to=9u
+if awake_current < 1e29
+  let wake_error = abs(i(vss) - awake_current)/awake_current
   let t_wake = -1
-  meas tran t_wake when wake_error=1m fall=last from=4u to=10u
+  meas tran t_wake when wake_error=1m fall=last from=4u to=9u
   if t_wake > 0
     let wake_settle_us = (t_wake - 4u)*1e6
     echo "wake_settle_us = $&wake_settle_us"

@@ -380,6 +380,17 @@ CI over its CPU budget
 Benches
 -------
 
+Unit bench reading the pedestal as dump current
+   The pedestal segment feeds the copy node, and with the copy on its dump
+   path its 0.125 uA left the core through the same VSS pin as the unit's
+   dump current, so ``iu_dump`` read 0.62 uA and ``iu_spread_pct`` about
+   25 % at every corner. The copy now goes onto held C1 while the dump
+   current is read, so the VSS pin carries the unit alone and the clamp
+   reads the pedestal (``pedestal_ua``). The wake is timed before the copy
+   moves. ``signoff sim ... unit`` then gave ``iu_spread_pct`` of 0.016,
+   0.010 and 0.13 % at tt, ss and ff, and ``pedestal_ua`` of 0.125, 0.123
+   and 0.126.
+
 Noise bench without its vectors
    ``comparator_noise`` saved only ``v(out)`` for its DC search, and the
    ``.noise`` run that followed then had no data ("no data saved for Noise
