@@ -369,6 +369,24 @@ CI over its CPU budget
       "Residue bench measuring its own history"), so the deck keeps five.
    5. A clock made of a smooth tanh edge in place of the pulse source, to
       spare the solver its restarts at the pulse's corners, made a run slower.
+   6. Looser solver tolerances on the nominal residue deck at tt, against
+      2.00199 and 2.00142 at reltol 1e-5 and a 20 ns step (109 s, 23,227
+      points): reltol 3e-5 (70 s) and 1e-4 (48 s) put stages out of order,
+      because the trip-a reset started before the comparator crossed; trtol
+      14 (84 s) moved gain_12 by 0.0012 and trtol 30 (56 s) broke the order;
+      reltol 1e-4 with a 5 ns step (72 s) moved gain_21 by 0.0008, and 1e-3
+      with a 2 ns step (72 s) by 0.0012. Only reltol 1e-4 with a 2 ns step
+      (92 s) agreed within 0.00003, which saves too little. None is used.
+   7. A profile of a clean-clone CI run (ngspice runs timed one by one, 270.1
+      CPU-minutes in all) gave 135.2 CPU-minutes to the residue rows, 49.3 to
+      convert8, 28.5 to convert16 with its model block runs, 18.5 to wake,
+      6.9 to power, 6.8 to the model bench, 6.7 to the planted fault that
+      reruns it, 5.8 to core_gain and 5.4 to supplies. Block benches that no
+      row uses are not run. The residue deck now runs three sequences of two
+      stages in place of five sequences of eight stages, with the history of
+      stage 2 fitted as a second term (see "Residue bench measuring its own
+      history"). A mismatch run at tt fell from about 110 to about 72
+      CPU-seconds, and the 20 samples at tt kept their gain ranges.
 
    With the model bench at three corners, the flow, the logic bench and three
    planted faults added, three clean-clone CI runs of this cut took 246.2,
@@ -429,28 +447,34 @@ Unit settling read during conversions
 
 Residue bench measuring its own history
    With trapezoidal integration and a 10 ns step the residue bench read its
-   numerics, and with two sequences each way it read their history. It now
-   runs gear at reltol 1e-5 and five sequences. Stage 1 (C1 to C2) follows
-   the MSB trip at 1.0, 1.45 and 1.9 us, and stage 2 (C2 to C1) at the same
-   three lengths always follows a stage 1 of 1.45 us. Each gain is the fitted
-   slope of output time on input time. A stage 2 that followed a stage 1 of
-   its own length read gain_21 about 0.001 low, because C2 starts its time to
-   voltage from a reset residue that depends on its previous level. Each
-   sequence starts with a 1.5 us init. With 0.3 us the stages of a sequence
-   moved by 0.3 to 0.7 ns against the same stages after power-up, because
-   ``vcas_u`` was still recovering from the previous sequence's kicks. With
-   the first cut's 0.5 uA followers, identical stages also drifted by 0.1 ns
-   a sequence, which the 2 uA followers removed. On the nominal
-   circuit the deck runs
-   again at half the 20 ns maximum step and prints ``gain_step_diff``, which
-   the ``residue_step`` row holds under 0.001; ``residue_order`` fails a run
-   whose stage events are missing or out of order. A comparator with a large
-   offset trips before its followers cross, so each trip is looked for from
-   the start of its ramp, and the first deck that looked for it after the
-   follower crossing flagged three good samples. A mismatch run takes about
-   23,000 accepted time points, most of them at the drivers' switching events
-   (about 300 each and 1,300 a stage), and 60 to 95 CPU-seconds depending on
-   the machine's load; the nominal run takes twice that.
+   numerics, and with two sequences each way it read their history. It runs
+   gear at reltol 1e-5. A stage 2 (C2 to C1) that followed a stage 1 of its
+   own length read gain_21 about 0.001 low, because C2 starts its time to
+   voltage from a reset residue that depends on its previous level. The
+   first fix held every stage 2 behind a stage 1 of 1.45 us, in five
+   sequences. The deck now runs three sequences of two stages, in which
+   stage 1 takes 1.0, 1.45 and 1.9 us and stage 2 takes 1.45, 1.9 and
+   1.0 us. Each gain_12 is the fitted slope of output time on input time, and
+   gain_21 is fitted on its own input time with the stage 1 input time before
+   it as a second term, whose coefficient the deck prints as ``history_21``
+   (-0.0006 to -0.0019 at the three corners). Against the five-sequence deck,
+   the 20 samples at tt moved by -0.00025 to +0.00013 in gain_12 and by
+   -0.0007 to +0.0003 in gain_21, no more than halving the step moves the
+   nominal gains, and the ranges stayed 2.0016 to 2.0029 and 2.0009 to
+   2.0021. Each sequence starts with a 1.5 us init. With 0.3 us the stages
+   of a sequence moved by 0.3 to 0.7 ns against the same stages after
+   power-up, because ``vcas_u`` was still recovering from the previous
+   sequence's kicks. With the first cut's 0.5 uA followers, identical stages
+   also drifted by 0.1 ns a sequence, which the 2 uA followers removed. On the
+   nominal circuit the deck runs again at half the 20 ns maximum step and
+   prints ``gain_step_diff``, which the ``residue_step`` row holds under
+   0.001; ``residue_order`` fails a run whose stage events are missing or out
+   of order. A comparator with a large offset trips before its followers
+   cross, so each trip is looked for from the start of its ramp, and the
+   first deck that looked for it after the follower crossing flagged three
+   good samples. Most of a run's accepted time points lie at the drivers'
+   switching events, about 1,450 for each sequence's init and MSB trip and
+   1,650 for each stage.
 
 Converter readout of a single level
    A converter run of one level, as the supplies bench makes, stopped with
