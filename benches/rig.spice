@@ -23,9 +23,9 @@ cvdda vdda 0 100p
 cvddd vddd 0 100p
 
 * 1 MHz clock and reset, 1 ns edges
-vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-rclk clk_src clk 50
-crst_load clk 0 20f
+* The clock pin is driven straight from its source. A 50 ohm source into 20 fF put a 1 ps pole
+* on every edge and cost the solver about a tenth of a conversion's time points.
+vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 vrst rst_src 0 pwl(0 0 5u 0 5.001u {vdd})
 rrst rst_src rst_n 1k
 crst rst_n 0 20f
