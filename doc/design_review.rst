@@ -200,8 +200,9 @@ cover belongs to a part that is not built yet point at the entry in
        a 10 ns step gave 2.0079 and 2.0257 with no mismatch) and the history
        of its two sequences.
      - Gear at reltol 1e-5, three residue lengths each way with a fitted
-       slope, every measured stage after a fixed predecessor and a settled
-       ``vcas_u``, and the nominal run repeated at half the step.
+       slope, stage 2 fitted with the stage 1 length before it as a second
+       term, a settled ``vcas_u`` before every sequence, and the nominal run
+       repeated at half the step.
      - ``residue_step`` row (``gain_step_diff`` at most 0.001, every corner);
        ``residue_order`` row
    * - 23

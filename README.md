@@ -153,7 +153,7 @@ clamped to 0 to 255, with K = 8. K takes out the 16 LSB of the pedestal and the 
 | convert8 | Whole converter, 8 levels at 64x = 5.5 + 35k, every corner, then a dark input and 4 Iref outside the fit | `code_error_lsb`, `dark_code`, `full_scale_code` |
 | supplies | Whole converter at ff, 128.5 LSB with VDDD equal to VDDA and 50 mV above and below it | `supply_shift_lsb` |
 | core_gain | The residue deck in the core's own configuration, on its extraction, nominal | `gain` each way |
-| residue | Core with refmirror, comparator, drivers and bias; three time-to-voltage lengths each way, each measured stage after a stage of fixed length; the nominal run repeats at half the maximum step | `gain_12`, `gain_21`, `gain_step_diff`, `order_errors`, the trip-a and trip-b parts of each gain, and at the shortest and longest stage the overshoots, the level after the trip-a reset, the follower offsets, `vcas_u` and the comparator delays |
+| residue | Core with refmirror, comparator, drivers and bias; three sequences of two stages, which take three time-to-voltage lengths each way, with the stage 1 length before each stage 2 fitted as a second term; the nominal run repeats at half the maximum step | `gain_12`, `gain_21`, `history_21`, `gain_step_diff`, `order_errors`, the trip-a and trip-b parts of each gain, and at the shortest and longest stage the overshoots, the level after the trip-a reset, the follower offsets, `vcas_u` and the comparator delays |
 | power | Whole converter, back-to-back conversions at mid-scale | `active_uw` |
 | powerdown | Whole converter with PD high, dark | `idd_na` (VDDA with IREF, plus VDDD), each supply beside it |
 | wake | PD raised inside a conversion and released mid-clock, START 5 us later, against a steady conversion; also an overrange and the conversion after it | `code_shift_lsb`, `overrange_code`, `overrange_shift_lsb`, `unit_settle_us`, `m1_gate_settle_us` |
