@@ -386,7 +386,13 @@ CI over its CPU budget
       stages in place of five sequences of eight stages, with the history of
       stage 2 fitted as a second term (see "Residue bench measuring its own
       history"). A mismatch run at tt fell from about 110 to about 72
-      CPU-seconds, and the 20 samples at tt kept their gain ranges.
+      CPU-seconds, and the 20 samples at tt kept their gain ranges. The
+      converter rig also drives the clock pin straight from its source: its
+      50 ohm source into 20 fF put a 1 ps pole on every clock edge, and a
+      first conversion at tt fell from 18,208 to 16,700 accepted points.
+      convert8 at tt then gave the same ten codes as the last CI run (code
+      error 0.86 LSB, dark code 5, 4 Iref at 246). Slower clock edges (5 and
+      10 ns) saved under 2 % of the points and were not kept.
 
    With the model bench at three corners, the flow, the logic bench and three
    planted faults added, three clean-clone CI runs of this cut took 246.2,
