@@ -150,6 +150,33 @@ Latch nodes flipped inside one solver step
    figures at step limits of 2.5, 5, 10, 20 and 50 ns and with trapezoidal
    integration, at every corner.
 
+Drivers too slow to simulate
+   The drivers held 233 of the 335 transistors of the residue deck, and most
+   of its accepted time points lay at their switching events, whose cost grows
+   with the number of gates that switch one after another. Each steering
+   signal (u1, u2) is now one complex gate of p, its complement, ``toxb`` and
+   ``toyb`` in place of the chain through ``tox``, ``toy`` and the select
+   gates. The dump signal is formed from ``arm``, a and b, so it no longer
+   pulses while u1 and u2 swap. Each reset output is one complex gate on
+   ``osab``, ``osbb``, ``inib`` and p. The slave's NAND output is p itself,
+   and the slave node serves as its complement, one gate ahead of p. The trip
+   output drives from ``bb``, the copy's pass pfets take ``cdon`` and ``c1on``
+   as their complements, and the unused arm and sample buffers are gone. The
+   latch-b enable takes ``ramp_ab`` directly, because it has fallen to about
+   0.3 V by the time ``osa_late`` falls. The drivers now have 205 transistors.
+   The residue deck's first pass at tt takes 21,081 accepted time points and
+   102,102 iterations instead of 23,227 and 114,018, and the gains moved by
+   at most 0.0005 at any corner.
+
+Unit cascode gates without their pass pfet
+   Driving ``gu1``, ``gu2`` and ``gud`` through the nfet to ``vcas_u`` alone,
+   without the inverter and the pass pfet, failed the drivers bench. Its
+   divider puts ``vcas_u`` at 5/9 of the supply, 1.0 V at tt and 0.9 V at ss,
+   so the nfet has only 0.7 to 0.8 V of gate drive. The bench read 8 level
+   errors at tt, where a gate took 18.8 ns to fall to 0.78 VDD, and 21 at ss,
+   where it took 860 ns. In the macro ``vcas_u`` sits at 0.40 to 0.94 V, but the
+   pass pfet and its inverter stay, and the copy's gates keep theirs as well.
+
 Slow mirror in the folded comparator
    The first folded cascode on the followers had delays of 150 to 190 ns and a
    3 to 8 ns spread over trip levels, because its W 2, L 8 mirror put 270 fF on
@@ -373,9 +400,17 @@ CI over its CPU budget
    With the model bench at three corners, the flow, the logic bench and three
    planted faults added, three clean-clone CI runs of this cut took 246.2,
    297.9 and 287.7 CPU-minutes (38, 46 and 44 minutes of wall time on 8
-   cores); the same work varies by a fifth between runs on this machine. The budget stays
-   unmet in ``signoff/pending``. What remains is the number of nodes that the
-   drivers flip at each event.
+   cores); the same work varies by a fifth between runs on this machine.
+
+   The drivers were then cut down (see "Drivers too slow to simulate"). A
+   residue run takes 10 % fewer iterations on 8 % fewer devices, so it should
+   take about 18 % less CPU time. Paired first passes at tt, run side by side
+   with the old block, took 94.2 s of analysis against 118.9 s in one pair
+   and 103.8 s against 109.0 s in another. The analysis time depends on the
+   other runs that share the machine. No clean-clone CI run has been made
+   with the new drivers, and the budget stays unmet in ``signoff/pending``.
+   The rest of each trip-b cascade is the parity flip-flop's interlock and
+   the stage latches, which the notes above require.
 
 Benches
 -------
