@@ -407,7 +407,9 @@ CI over its CPU budget
    take about 18 % less CPU time. Paired first passes at tt, run side by side
    with the old block, took 94.2 s of analysis against 118.9 s in one pair
    and 103.8 s against 109.0 s in another. The analysis time depends on the
-   other runs that share the machine. No clean-clone CI run has been made
+   other runs that share the machine. The power bench's two conversions at
+   tt, run side by side the same way, took 306 s against 372 s and 263,738
+   iterations against 287,050, with the same conversion times. No clean-clone CI run has been made
    with the new drivers, and the budget stays unmet in ``signoff/pending``.
    The rest of each trip-b cascade is the parity flip-flop's interlock and
    the stage latches, which the notes above require.
