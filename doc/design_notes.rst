@@ -178,6 +178,90 @@ Offset and noise above their budgets
    offset sigma over 10 mismatch samples at tt, and comparator_noise 0.44 mV
    rms, both on the schematic. Both stay in ``signoff/pending``.
 
+Rising delay against trip level at ss
+   At ss, -20 C and 1.62 V a follower needs about 0.9 V of Vsg, so with a
+   capacitor at 0.6 V its current source ``XMB`` keeps 0.13 V against a Vdsat
+   of 0.12 V, and with one at 0.75 V it is in triode. The follower gain near
+   the crossing then falls from 1.02 to 0.84, the ramping follower lags its
+   capacitor by 10.2 ns in place of 8.4 ns, and the first stage sees the
+   slower ramp. The comparator bench gave 57.6 ns of rising delay from 0 to
+   0.33 V and 61.5 ns at 0.6 V, and the model bench's block runs gave 77.8 to
+   78.1 ns up to 0.3 V and 89.1 ns at 0.75 V, against 3 ns of spread in the
+   plan. The attempts, from the comparator bench at ss (rising delay in ns at
+   each trip level, then the rising and falling spreads in ns, the supply
+   current in uA with the followers' and the nominal offset in mV):
+
+   ==================================  ======  ======  ======  ======  ======  ======  ======  =======  =======  =======
+   Comparator                          0       0.1     0.16    0.3     0.33    0.6     Spread  Falling  Idd      Offset
+   ==================================  ======  ======  ======  ======  ======  ======  ======  =======  =======  =======
+   Unchanged                           57.599  57.579  57.559  57.567  57.586  61.457  3.898   2.966    7.2164   0.15669
+   Reference at the followers' drain   57.567  57.54   57.516  57.513  57.526  61.638  4.125   2.972    7.2325   0.15675
+   Followers at 2/3 of their current   59.242  59.226  59.202  59.202  59.211  61.082  1.88    1.741    6.5821   0.15623
+   Five folding and five tail units    45.898  45.963  45.975  46.021  46.046  48.853  2.9551  2.953    9.2101   -0.26799
+   The same with the mirror at L = 4   37.958  38.032  38.062  38.16   38.195  40.798  2.8402  2.714    9.1903   -0.35995
+   ==================================  ======  ======  ======  ======  ======  ======  ======  =======  =======  =======
+
+   At tt the top level is 0.75 V:
+
+   ==================================  ======  ======  ======  ======  ======  ======  ======  =======  =======  =======
+   Comparator                          0       0.1     0.16    0.3     0.33    0.75    Spread  Falling  Idd      Offset
+   ==================================  ======  ======  ======  ======  ======  ======  ======  =======  =======  =======
+   Unchanged                           55.057  55.037  55.014  55.003  55.025  55.528  0.525   0.4007   7.4484   -0.26507
+   Reference at the followers' drain   55.052  55.029  55.004  54.983  55.001  55.493  0.51    0.4145   7.4514   -0.26504
+   Followers at 2/3 of their current   56.79   56.782  56.792  56.768  56.757  57.101  0.344   0.4143   6.7654   -0.26843
+   Five folding and five tail units    42.782  42.872  42.899  42.946  42.983  43.579  0.7967  0.4092   9.4412   -0.53395
+   The same with the mirror at L = 4   34.533  34.618  34.658  34.772  34.781  35.485  0.9521  0.4318   9.4365   -0.7724
+   ==================================  ======  ======  ======  ======  ======  ======  ======  =======  =======  =======
+
+   The first attempt took ``vbf`` from a reference device whose drain sat
+   one low-Vt PMOS Vsg (W 4, L 0.5) above the tail, close to the followers'
+   outputs, so that the followers kept their current near the top. The delay
+   at 0.6 V grew, because a source driven further into triode lowers the
+   follower gain further. The second attempt made ``XPF`` W 3, which cut the
+   followers' current to 2/3 and lowered both their Vsg and their sources'
+   Vdsat.
+   It met the spread, but every delay grew by about 1.7 ns and the input
+   noise at tt (``comparator_noise``) rose from 439.23 to 465.44 uV. A third
+   attempt, run on a copy of the comparator bench, placed a replica of
+   ``XMB`` (W 1.2, L 4) whose drain was held one NMOS Vgs above the tail by a
+   diode into the tail, so that the pair took the current the replica lost
+   near triode. It gave 3.34 ns of spread at ss with the pair at 0.8 uA in
+   place of 1.2 uA. With a fourth tail unit and a fourth folding unit a side
+   it gave 3.37 ns, against 3.44 ns for the same units without the replica,
+   so the replica was dropped.
+
+   The loss at the top scales with the time the first stage takes to swing
+   ``o1``, so a faster first stage shrinks it. Five folding units a side and
+   five tail units keep the tail 20 % under each side's folding current, and
+   a mirror of L = 4 in place of L = 8 halves the gate load on ``n2``. This
+   comparator is kept. It draws 1.99 uA more at tt, and its delay rises with
+   level at ff (1.1809 ns of rising spread in place of 0.6052 ns). What is
+   left at ss is mostly the follower's longer lag, about 1.7 ns at 0.6 V,
+   which the comparator cannot reach.
+
+   Over 10 mismatch samples at tt the offset sigma was 6.31 mV unchanged,
+   3.99 mV with five units and 3.77 mV with the mirror at L = 4. The added
+   devices change the device that each seeded draw lands on, so these figures
+   compare different draws as well as different circuits. The input noise
+   was 404.63 and 408.09 uV. The kept comparator gave these figures in the
+   model bench's block runs and on the nominal residue bench, with the
+   unchanged comparator's in parentheses:
+
+   ======================================  ===================  ===================  ===================
+   Figure                                  tt                   ss                   ff
+   ======================================  ===================  ===================  ===================
+   Delay at 0, 0.1, 0.3 and 0.75 V (ns)    45.474 to 46.464     56.217 to 59.347     35.365 to 36.755
+                                           (63.688 to 64.198)   (77.841 to 89.091)   (49.539 to 50.579)
+   INL (LSB)                               0.1879 (0.1622)      0.191 (0.3514)       0.2599 (0.2554)
+   gain_12, gain_21                        2.0024, 2.0018       2.0016, 2.0009       2.0032, 2.0024
+                                           (2.002, 2.0014)      (2.0016, 2.0009)     (2.0029, 2.0024)
+   ======================================  ===================  ===================  ===================
+
+   At ss the delay still spreads 3.13 ns in the model bench, 0.13 ns over the
+   plan, all of it at 0.75 V, where the followers cannot stay saturated at
+   1.62 V. The residue runs had no order errors, and the power bench read
+   28.087 uW at tt.
+
 Conveyor and bias
 -----------------
 
