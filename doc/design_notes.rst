@@ -241,8 +241,16 @@ Rising delay against trip level at ss
 
    Over 10 mismatch samples at tt the offset sigma was 6.31 mV unchanged,
    3.99 mV with five units and 3.77 mV with the mirror at L = 4. The added
-   devices change the device that each seeded draw lands on, so these figures
-   compare different draws as well as different circuits. The input noise
+   devices move the seeded draws to other devices, though. With six inert
+   devices in their places, the unchanged comparator gave 3.98 mV over the
+   kept one's draws at tt and 4.16 mV at ss, where the kept one gives 3.97 mV
+   (the benches' sample decks rerun with the cells swapped). The offset is
+   therefore about the same, and 10 samples move its sigma by more than that
+   when only the draws change. Over those draws at ss the rising spread
+   reached 6.38 ns (6.96 ns unchanged) and the falling spread 7.05 ns
+   (7.82 ns unchanged), so under mismatch the level-dependent part of the
+   offset, not the nominal delay, sets the spread there. At tt the rising
+   spread reached 1.97 ns in place of 1.32 ns. The input noise
    was 404.63 and 408.09 uV. The kept comparator gave these figures in the
    model bench's block runs and on the nominal residue bench, with the
    unchanged comparator's in parentheses:
