@@ -165,6 +165,7 @@ while pass < passes
   let vcas_b = vector(6)
   let delay_a = vector(6)
   let delay_b = vector(6)
+  let crossed_b = vector(6)
   let k = 0
   while k < 6
     if xcap[k] eq 1
@@ -202,15 +203,25 @@ while pass < passes
     meas tran t_ca when v(cmp)=$&half cross=1 td=$&t_edge
     meas tran t_ra when v($rx)=$&half rise=1 td=$&t_edge
     meas tran t_rae when v($rx)=$&half fall=1 td=$&t_ra
-    meas tran t_fb when v($fx)=v($fy) rise=1 td=$&t_rae
     meas tran t_cb when v(cmp)=$&half cross=1 td=$&t_rae
     meas tran t_b when v(trip)=$&half rise=1 td=$&t_rae
+
+    * A comparator that trips b before the followers cross resets X before they can, so the
+    * crossing is looked for only up to just after trip b, and the hold levels then come from the trip.
+    let b_end = t_b + 20n
+    meas tran t_fb when v($fx)=v($fy) rise=1 from=$&t_rae to=$&b_end
+    let t_hold_b = t_fb
+    let crossed_b[k] = 1
+    if t_fb le t_rae
+      let t_hold_b = t_cb
+      let crossed_b[k] = 0
+    end
     let length = t_edge - t_start
     let latest = t_edge + 2.2*length + 0.6u
     if t_start le from or t_edge le t_start or t_ca le t_edge or t_ra le t_ca or t_fa le t_edge
       let errors[0] = errors[0] + 1
     end
-    if t_rae le t_ra or t_cb le t_rae or t_b lt t_cb or t_b gt latest or t_fb le t_rae
+    if t_rae le t_ra or t_cb le t_rae or t_b lt t_cb or t_b gt latest
       let errors[0] = errors[0] + 1
     end
 
@@ -223,7 +234,7 @@ while pass < passes
     let after_reset = t_rae + 5n
     meas tran vx_hold find v($cx) at=$&t_fa
     meas tran vy_peak max v($cy) from=$&t_ca to=$&peak_a
-    meas tran vy_hold find v($cy) at=$&t_fb
+    meas tran vy_hold find v($cy) at=$&t_hold_b
     meas tran vx_peak max v($cx) from=$&rise_b to=$&peak_b
     meas tran vx_reset find v($cx) at=$&after_reset
     meas tran fx0 find v($fx) at=$&hold_x
@@ -231,7 +242,7 @@ while pass < passes
     meas tran fx1 find v($fx) at=$&t_fa
     meas tran fy0 find v($fy) at=$&hold_y
     meas tran cy0 find v($cy) at=$&hold_y
-    meas tran fy1 find v($fy) at=$&t_fb
+    meas tran fy1 find v($fy) at=$&t_hold_b
     meas tran va find v(vcas_u) at=$&t_ca
     meas tran vb find v(vcas_u) at=$&t_cb
     let t_in[k] = length
@@ -370,8 +381,12 @@ while j < 4
   echo vcas_u_trip_b_$tag = $&value
   let value = delay_a[k]*1e9
   echo delay_a_$tag = $&value
-  let value = delay_b[k]*1e9
-  echo delay_b_$tag = $&value
+  if crossed_b[k] eq 1
+    let value = delay_b[k]*1e9
+    echo delay_b_$tag = $&value
+  else
+    echo residue: the comparator tripped b before the followers crossed at $tag
+  end
   let j = j + 1
 end
 .endc

@@ -533,6 +533,19 @@ CI over its CPU budget
 Benches
 -------
 
+Residue runs voided by a missing follower crossing
+   With the five-unit comparator the seeded draws fall on other devices, and
+   in five of the 60 samples of a clean-clone CI run (tt and ss sample 9, ff
+   samples 3, 9 and 19) the comparator tripped b before the followers
+   crossed. The trip-b reset then ended X's ramp, the deck found the
+   crossing only in the next sequence or not at all, and signoff voided the
+   runs for a failed measure that other lines used. The crossing is now
+   looked for only up to 20 ns after trip b. Where it is absent the hold
+   levels are read at the comparator's trip, the deck prints that it tripped
+   first in place of the trip-b delay, and the crossing is no longer a stage
+   event of ``order_errors``; the bench lists ``t_fb`` as a measure that may
+   fail. The same samples then gave order_errors 0 and their gains.
+
 Unit bench reading the pedestal as dump current
    The pedestal segment feeds the copy node, and with the copy on its dump
    path its 0.125 uA left the core through the same VSS pin as the unit's
