@@ -10,7 +10,7 @@ TYPICAL  := tt_1v80_27c
 LAYOUT   := $(BUILD)/layout/tafslope_core.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch drivers-sequence solver-check crossings model-sweep logic flow datasheet-plots clean
+.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch drivers-sequence solver-check convert16-schematic crossings model-sweep logic flow datasheet-plots clean
 
 all: rtl layout
 
@@ -112,6 +112,12 @@ solver-check: rtl layout
 		$(BUILD)/signoff/solver_check_$(step)/spec/solver_check/$(TYPICAL)/command.log) \
 		> $(BUILD)/solver-check.verdict 2>&1; status=$$?; \
 		cat $(BUILD)/solver-check.verdict | tee -a $(RECORDS)/solver-check.txt; exit $$status
+
+# The sixteen levels at typical with the core on its schematic, where the specification states them
+convert16-schematic: rtl
+	mkdir -p $(RECORDS)
+	$(SIGNOFF) sim $(CONFIG) convert16 --schematic --corner $(TYPICAL) -j 4 \
+		--out $(BUILD)/signoff/convert16_schematic 2>&1 | tee $(RECORDS)/convert16-schematic.txt
 
 # Each block's shortest bench at the crossings of the ranges, on the same cells
 CROSSINGS := ss_1v62_m20c ff_1v62_85c ss_1v62_m20c_lowrc ff_1v98_85c_highrc

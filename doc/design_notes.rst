@@ -514,21 +514,23 @@ CI over its CPU budget
       10 ns) saved under 2 % of the points and were not kept.
 
    With the model bench at three corners, the flow, the logic bench and three
-   planted faults added, three clean-clone CI runs of this cut took 246.2,
-   297.9 and 287.7 CPU-minutes (38, 46 and 44 minutes of wall time on 8
-   cores); the same work varies by a fifth between runs on this machine.
+   planted faults added, three clean-clone CI runs of the drawn core's cut
+   took 246.2, 297.9 and 287.7 CPU-minutes (38, 46 and 44 minutes of wall
+   time on 8 cores); the same work varies by a fifth between runs on this
+   machine.
 
-   The drivers were then cut down (see "Drivers too slow to simulate"). A
-   residue run takes 10 % fewer iterations on 8 % fewer devices, so it should
-   take about 18 % less CPU time. Paired first passes at tt, run side by side
-   with the old block, took 94.2 s of analysis against 118.9 s in one pair
-   and 103.8 s against 109.0 s in another. The analysis time depends on the
-   other runs that share the machine. The power bench's two conversions at
-   tt, run side by side the same way, took 306 s against 372 s and 263,738
-   iterations against 287,050, with the same conversion times. No clean-clone CI run has been made
-   with the new drivers, and the budget stays unmet in ``signoff/pending``.
-   The rest of each trip-b cascade is the parity flip-flop's interlock and
-   the stage latches, which the notes above require.
+   The drivers were then cut down (see "Drivers too slow to simulate"): a
+   residue run takes 10 % fewer iterations on 8 % fewer devices, and the
+   power bench's two conversions at tt, run side by side with the old block,
+   took 263,738 iterations against 287,050. With the three-sequence residue
+   deck, the clock pin without its source resistance, these drivers and the
+   five-unit comparator, a clean-clone CI run of commit a0141af took 199.1
+   CPU-minutes in 30 minutes, and the run of commit da18ddc, after the
+   residue deck's fix for a missing follower crossing, took 171.8
+   CPU-minutes in 26 minutes, both on 8 cores, with every figure the same
+   except the five voided residue runs of the first. The rest of each
+   trip-b cascade is the parity flip-flop's interlock and the stage
+   latches, which the notes above require.
 
 Benches
 -------

@@ -41,7 +41,7 @@ Every block is hand-written SPICE on the sky130A PDK, the control logic is Syste
 
 ## Results
 
-Every figure in the first table comes from one `.ci/run` of this cut on a clean clone with an empty HOME (commit 0abe7ba, `make test`), which ended SIGNOFF PASS on both configurations; the run of commit d0eaea1 gave the same figures. The core is drawn, and every bench lists it, so the transistor figures come from the extracted core (capacitance only) with the other five blocks on their schematics. The model's figures come from the real-number model on parameters that block runs of the same netlists gave at the same corner, and the flow's from the OpenROAD flow of the control logic. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C).
+Every figure in the first table comes from one `.ci/run` of this cut on a clean clone with an empty HOME (commit da18ddc, `make test`), which ended SIGNOFF PASS on both configurations; the run of commit a0141af gave the same figures except that five of its 60 residue samples were voided by a measure the deck no longer needs (doc/design_notes.rst, residue runs voided by a missing follower crossing). The core is drawn, and every bench lists it, so the transistor figures come from the extracted core (capacitance only) with the other five blocks on their schematics. The model's figures come from the real-number model on parameters that block runs of the same netlists gave at the same corner, and the flow's from the OpenROAD flow of the control logic. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C).
 
 | Figure | Limit | Extracted core | Bench and corners |
 |---|---|---|---|
@@ -49,20 +49,20 @@ Every figure in the first table comes from one `.ci/run` of this cut on a clean 
 | Code error after an endpoint fit, 8 levels | at most 2 LSB | 0.86 (tt), 0.71 (ss), 0.57 (ff) LSB | convert8, every corner |
 | Dark code (own row) | 1 to 15 | 5 (tt), 7 (ss), 3 (ff) | convert8, every corner |
 | Code of 4 Iref (own row) | at most 254 | 246 (tt), 251 (ss), 242 (ff) | convert8, every corner |
-| Residue gain, C1 to C2 | 2 +-0.3 % | 2.0008 to 2.0038 over 60 samples | residue, 20 samples at every corner |
-| Residue gain, C2 to C1 | 2 +-0.3 % | 2.0001 to 2.0029 over 60 samples | residue, 20 samples at every corner |
-| Residue gain, core alone, nominal | 2 +-0.3 % | 2.0009 to 2.0029 | core_gain, every corner (core configuration) |
-| Residue gain change at half the step (own row) | at most 0.001 | 0.00033 worst (ss) | residue, nominal, every corner |
-| Active power at 1 MHz, photocurrent excluded | at most 60 uW (stretch 30 uW) | 24.6 uW (VDDA 14.24 uA, VDDD 0.43 uA, mid-scale) | power, tt; the logic is in d_cosim and draws nothing, and the flow estimates it at 7.48 uW (fast Liberty corner, default activity) |
-| Power-down current, VDDA with IREF plus VDDD | at most 50 nA | 2.0 nA (VDDA 1.12 nA, VDDD 0.88 nA, IREF pin 0.009 nA) | powerdown, ff |
+| Residue gain, C1 to C2 | 2 +-0.3 % | 2.0014 to 2.0041 over 60 samples | residue, 20 samples at every corner |
+| Residue gain, C2 to C1 | 2 +-0.3 % | 1.9998 to 2.0023 over 60 samples | residue, 20 samples at every corner |
+| Residue gain, core alone, nominal | 2 +-0.3 % | 2.0009 to 2.0031 | core_gain, every corner (core configuration) |
+| Residue gain change at half the step (own row) | at most 0.001 | 0.00040 worst (tt) | residue, nominal, every corner |
+| Active power at 1 MHz, photocurrent excluded | at most 60 uW (stretch 30 uW) | 28.1 uW (VDDA 16.18 uA, VDDD 0.41 uA, mid-scale) | power, tt; the logic is in d_cosim and draws nothing, and the flow estimates it at 7.48 uW (fast Liberty corner, default activity) |
+| Power-down current, VDDA with IREF plus VDDD | at most 50 nA | 1.9 nA (VDDA 1.13 nA, VDDD 0.75 nA, IREF pin 0.009 nA) | powerdown, ff |
 | Code shift 5 us after PD released mid-clock | at most 1 LSB | 0 LSB at every corner | wake, every corner |
 | Code after x = 6, and shift of the next conversion | 255, and at most 1 LSB | 255 and 0 LSB at every corner | wake, every corner |
-| Unit current within 0.1 % after PD release | 3 us (plan) | 2.73 (tt), 3.96 (ss), 2.89 (ff) us | wake, every corner |
+| Unit current within 0.1 % after PD release | 3 us (plan) | 2.81 (tt), 4.05 (ss), 2.89 (ff) us | wake, every corner |
 | Code shift with VDDD 50 mV above and below VDDA (own row) | at most 1 LSB | 0 LSB | supplies, ff |
 | Conveyor phase margin, zero and full-scale input | at least 45 deg | 49.2 deg worst (ss, zero input) | conveyor, every corner (conveyor and bias only) |
 | Bias start-up, PD release and supply ramp | at most 5 us | 0.66 us worst (ss) | startup, every corner (bias only) |
-| DNL, model on block parameters of the same corner | at most 0.5 LSB (stretch 0.3) | 0.18 (tt), 0.16 (ss), 0.22 (ff) LSB | model, every corner |
-| INL, endpoint fit, model | at most 1 LSB | 0.16 (tt), 0.35 (ss), 0.26 (ff) LSB | model, every corner |
+| DNL, model on block parameters of the same corner | at most 0.5 LSB (stretch 0.3) | 0.17 (tt), 0.21 (ss), 0.20 (ff) LSB | model, every corner |
+| INL, endpoint fit, model | at most 1 LSB | 0.18 (tt), 0.19 (ss), 0.26 (ff) LSB | model, every corner |
 | Missing codes, longest conversion, model | none, at most 60 cycles | none, 47 cycles at every corner | model, every corner |
 | Model against transistors, 16 levels | at most 1 LSB | 1 LSB (the model codes four levels one higher) | convert16, tt |
 | Logic testbench: failures, unknown outputs after reset, longest conversion | 0, 0, at most 60 cycles | 0, 0, 40 cycles | logic (RTL and model) |
@@ -75,7 +75,7 @@ The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LV
 
 ![Drawn core](doc/layout_core.png)
 
-The CI run that made these figures took 44 minutes of wall time on 8 cores and 287.7 CPU-minutes, and the two before it, on the same circuits, 46 minutes and 297.9 CPU-minutes and 38 minutes and 246.2 CPU-minutes. All are over the 200 CPU-minutes that a 2-core machine can run in 120 minutes; `signoff/pending` lists it with its causes.
+The CI run that made these figures took 26 minutes of wall time on 8 cores and 171.8 CPU-minutes, under the 200 CPU-minutes that a 2-core machine can run in 120 minutes. The run before it, on the same circuits, took 30 minutes and 199.1 CPU-minutes; the same work varies by up to a fifth between runs on this machine.
 
 Figures from block benches and records run outside CI, each on the schematic of the blocks it lists:
 
@@ -83,13 +83,14 @@ Figures from block benches and records run outside CI, each on the schematic of 
 |---|---|---|
 | Stage sequence, 64 steps of a conversion | no step out of order at every corner and in 20 samples at ff | drivers (`make drivers-sequence`, doc/records) |
 | Codes at a 10 ns and a 5 ns maximum step | 43 and 194 both times for 40.5 and 200.5 LSB (extracted core) | `make solver-check`, doc/records |
-| Dark and x = 6 inputs | dark 5 to 7 (tt, ss), 3 (ff); x = 6 codes 255 at every corner (extracted core) | `make extremes`, doc/records |
-| Dark input under mismatch | codes 4 to 9 over 10 samples at tt (extracted core) | `make dark-mismatch`, doc/records |
-| Crossings of the ranges | every block works; comparator delay spread 3.9 ns at ss (budget 3 ns) | `make crossings`, doc/records |
-| Comparator offset sigma, followers included | 6.31 mV over 10 samples at tt (budget about 6 mV) | comparator, mismatch samples |
-| Comparator input noise, 10 kHz to 10 MHz | 0.44 mV rms at tt (budget 0.3 mV), an estimate from .noise | comparator_noise |
+| Dark and x = 6 inputs | dark 5 to 7 (tt, ss), 3 (ff); x = 6 codes 255 at every corner (extracted core, drivers and comparator before their last change) | `make extremes`, doc/records |
+| Dark input under mismatch | codes 4 to 9 over 10 samples at tt (extracted core, drivers and comparator before their last change) | `make dark-mismatch`, doc/records |
+| Crossings of the ranges | every block works; comparator delay spread 3.9 ns at ss (budget 3 ns); run on the drivers and comparator before their last change | `make crossings`, doc/records |
+| Comparator offset sigma, followers included | 3.77 mV over 10 samples at tt (budget about 6 mV); the previous comparator gave 3.98 mV on the same draws and 6.31 mV on its own | comparator, mismatch samples |
+| Comparator input noise, 10 kHz to 10 MHz | 0.41 mV rms at tt (budget 0.3 mV), an estimate from .noise | comparator_noise |
+| Comparator rising delay against trip level | 2.84 ns of spread from 0 to 0.6 V at ss (budget 3 ns), 0.95 ns at tt and 1.18 ns at ff | comparator |
 | Copy error after an endpoint fit under mismatch | 0.11 to 0.48 % of full scale over 3 samples at tt (budget 0.1 %) | copy |
-| Reset one-shot D | 30.0 / 41.5 / 23.2 ns at tt / ss / ff | drivers |
+| Reset one-shot D | 30.2 / 41.9 / 23.3 ns at tt / ss / ff | drivers |
 | Model sweep, typed-in typical parameters with 0.44 mV of comparator noise | DNL 0.46 LSB, INL 0.37 LSB, no missing code, 47 cycles at most (seed 1); DNL 0.30 to 0.46 and INL 0.32 to 0.46 LSB over seeds 1 to 3; 0.055 and 0.074 LSB without noise | `make model-sweep` (model only) |
 | Logic testbench | 0 failures, 0 unknown bits after reset, 40 cycles at most | `make logic`, the `logic` bench (RTL and model) |
 
