@@ -85,7 +85,7 @@ Figures from block benches and records run outside CI, each on the schematic of 
 | Codes at a 10 ns and a 5 ns maximum step | 43 and 194 both times for 40.5 and 200.5 LSB (extracted core) | `make solver-check`, doc/records |
 | Dark and x = 6 inputs | dark 5 to 7 (tt, ss), 3 (ff); x = 6 codes 255 at every corner (extracted core, drivers and comparator before their last change) | `make extremes`, doc/records |
 | Dark input under mismatch | codes 4 to 9 over 10 samples at tt (extracted core, drivers and comparator before their last change) | `make dark-mismatch`, doc/records |
-| Crossings of the ranges | every block works; comparator delay spread 3.9 ns at ss (budget 3 ns); run on the drivers and comparator before their last change | `make crossings`, doc/records |
+| Crossings of the ranges | every block works, no wrong driver step; comparator delay spread 2.84 ns at ss and at its low-R-and-C crossing (budget 3 ns) | `make crossings`, doc/records |
 | Comparator offset sigma, followers included | 3.77 mV over 10 samples at tt (budget about 6 mV); the previous comparator gave 3.98 mV on the same draws and 6.31 mV on its own | comparator, mismatch samples |
 | Comparator input noise, 10 kHz to 10 MHz | 0.41 mV rms at tt (budget 0.3 mV), an estimate from .noise | comparator_noise |
 | Comparator rising delay against trip level | 2.84 ns of spread from 0 to 0.6 V at ss (budget 3 ns), 0.95 ns at tt and 1.18 ns at ff | comparator |
