@@ -69,7 +69,7 @@ Every figure in the first table comes from one `.ci/run` of this cut on a clean 
 | Logic flow: routing and antenna violations | 0 | 0 and 0 | flow |
 | Logic flow: setup and hold slack, 5 % derate | at least 0 ns | setup 8.585 (slow) and 9.465 ns (fast), hold 0.626 (slow) and 0.155 ns (fast) | flow; slow ss 100 C 1.60 V, fast ff -40 C 1.95 V Liberty |
 
-The sixteen-level code error is specified on the schematic. The same levels have not been run with `--schematic` on this cut; the first cut's schematic run gave 0.00 LSB, with the pedestal and gain of that cut.
+The sixteen-level code error is specified on the schematic. `make convert16-schematic` (commit 0d75d52, outside CI, doc/records) ran the same levels with the core on its schematic and gave 0.73 LSB, the same as on the extraction; three levels (8.5, 23.5 and 188.5 LSB) coded one higher.
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in `signoff run signoff/tafslope_core.toml`, which ends SIGNOFF PASS. It measures 242.7 um by 125.9 um (30,547 um2), with 859 fF of extracted wiring capacitance. The capacitors are a 6 by 4 array of 0.75 pF units, the eight of C1 and C2 in a common-centroid block inside a ring of dummies, with grounded shields between the C1 and C2 wiring. The reference unit's segments are interdigitated with dummies, and the followers and the input pair are ABBA rows.
 

@@ -28,7 +28,7 @@ Each figure below names the run that made it and the netlist it ran on. "Extract
 | INL, largest, endpoint fit | 0.18 | 0.19 | 0.26 | LSB | model |
 | Missing codes | 0 | 0 | 0 | | model |
 | Code error after an endpoint fit, 8 levels | 0.86 | 0.71 | 0.57 | LSB | convert8, extracted |
-| Code error after an endpoint fit, 16 levels | 0.73 | | | LSB | convert16, extracted (the specification states it on the schematic, which was not run on this design) |
+| Code error after an endpoint fit, 16 levels | 0.73 | | | LSB | convert16, extracted, and 0.73 on the schematic (`make convert16-schematic`, outside CI) |
 | Model against transistors, 16 levels | 1 | | | LSB | convert16, extracted and model |
 | Residue gain C1 to C2, 20 mismatch samples | 2.0020 to 2.0030 | 2.0014 to 2.0025 | 2.0028 to 2.0041 | | residue, extracted |
 | Residue gain C2 to C1, 20 mismatch samples | 2.0005 to 2.0016 | 1.9998 to 2.0013 | 2.0009 to 2.0023 | | residue, extracted |
