@@ -69,7 +69,7 @@ Every figure in the first table comes from one `.ci/run` of this cut on a clean 
 | Logic flow: routing and antenna violations | 0 | 0 and 0 | flow |
 | Logic flow: setup and hold slack, 5 % derate | at least 0 ns | setup 8.585 (slow) and 9.465 ns (fast), hold 0.626 (slow) and 0.155 ns (fast) | flow; slow ss 100 C 1.60 V, fast ff -40 C 1.95 V Liberty |
 
-The sixteen-level code error is specified on the schematic. `make convert16-schematic` (commit 0d75d52, outside CI, doc/records) ran the same levels with the core on its schematic and gave 0.73 LSB, the same as on the extraction; three levels (8.5, 23.5 and 188.5 LSB) coded one higher.
+The sixteen-level code error is specified on the schematic. `make convert16-schematic` (outside CI, on the circuits of commit da18ddc, doc/records) ran the same levels with the core on its schematic and gave 0.73 LSB, the same as on the extraction; three levels (8.5, 23.5 and 188.5 LSB) coded one higher.
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in `signoff run signoff/tafslope_core.toml`, which ends SIGNOFF PASS. It measures 242.7 um by 125.9 um (30,547 um2), with 859 fF of extracted wiring capacitance. The capacitors are a 6 by 4 array of 0.75 pF units, the eight of C1 and C2 in a common-centroid block inside a ring of dummies, with grounded shields between the C1 and C2 wiring. The reference unit's segments are interdigitated with dummies, and the followers and the input pair are ABBA rows.
 
@@ -113,6 +113,7 @@ Longer runs outside CI write their summaries to `doc/records`, failures included
 | `make dark-mismatch` | Dark input on transistors at typical, ten mismatch samples |
 | `make drivers-sequence` | The drivers' stage-sequence bench at every corner and in 20 mismatch samples at ff; fails on any step out of order |
 | `make solver-check` | Two levels on the whole converter at typical with the maximum step at 10 ns and at 5 ns; fails unless the codes agree |
+| `make convert16-schematic` | The sixteen convert16 levels at typical with the core on its schematic, where the specification states the code error |
 | `make crossings` | Each block's shortest bench at slow and cold, fast and hot at 1.62 V, and passives against transistors both ways (`benches/crossings.toml`) |
 | `make layout`, `make layout-png` | The core's GDS under `build/layout`, and `doc/layout_core.png` from it |
 | `make model-sweep` | The model from 0 to 4.1 Iref in steps of 1/16 LSB (or `STEP=` LSB), one conversion a step, then its DNL, INL, missing codes and longest conversion (`PARAMS=FILE` names the parameters, `tests/cases/model/typical.params` by default; the model bench steps by 1/64 LSB) |
