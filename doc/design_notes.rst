@@ -509,7 +509,7 @@ CI over its CPU budget
       converter rig also drives the clock pin straight from its source: its
       50 ohm source into 20 fF put a 1 ps pole on every clock edge, and a
       first conversion at tt fell from 18,208 to 16,700 accepted points.
-      convert8 at tt then gave the same ten codes as the last CI run (code
+      convert8 at tt then gave the same ten codes as the profiled run (code
       error 0.86 LSB, dark code 5, 4 Iref at 246). Slower clock edges (5 and
       10 ns) saved under 2 % of the points and were not kept.
 
