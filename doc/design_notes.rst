@@ -607,7 +607,8 @@ Residue bench measuring its own history
    1.0 us. Each gain_12 is the fitted slope of output time on input time, and
    gain_21 is fitted on its own input time with the stage 1 input time before
    it as a second term, whose coefficient the deck prints as ``history_21``
-   (-0.0006 to -0.0019 at the three corners). Against the five-sequence deck,
+   (-0.0006 to -0.0018 on the nominal circuit at the three corners and
+   -0.0003 to -0.0025 over the 60 samples of the CI run of commit da18ddc). Against the five-sequence deck,
    the 20 samples at tt moved by -0.00025 to +0.00013 in gain_12 and by
    -0.0007 to +0.0003 in gain_21, no more than halving the step moves the
    nominal gains, and the ranges stayed 2.0016 to 2.0029 and 2.0009 to
