@@ -10,7 +10,7 @@ TYPICAL  := tt_1v80_27c
 LAYOUT   := $(BUILD)/layout/tafslope_core.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch drivers-sequence solver-check convert16-schematic crossings model-sweep logic flow datasheet-plots clean
+.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch ends-mismatch drivers-sequence solver-check convert16-schematic crossings model-sweep logic flow datasheet-plots clean
 
 all: rtl layout
 
@@ -76,6 +76,28 @@ dark-mismatch: rtl layout
 	mkdir -p $(RECORDS)
 	$(SIGNOFF) sim $(CONFIG) extremes --corner $(TYPICAL) --samples 10 -j 4 \
 		--out $(BUILD)/signoff/dark_mismatch 2>&1 | tee $(RECORDS)/dark-mismatch.txt
+
+# Dark and 4 Iref inputs in mismatch samples at every corner; fails after the
+# record if a sample codes the dark input 0 or 4 Iref above 254
+ENDS_SAMPLES ?= 20
+ends-mismatch: rtl layout
+	mkdir -p $(RECORDS)
+	{ for corner in $(CORNERS); do \
+		echo "ends-mismatch: $$corner, $(ENDS_SAMPLES) mismatch samples"; \
+		$(SIGNOFF) sim $(CONFIG) ends --corner $$corner --samples $(ENDS_SAMPLES) -j $$(getconf _NPROCESSORS_ONLN) \
+			--out $(BUILD)/signoff/ends_$$corner > $(BUILD)/ends_$$corner.log 2>&1 || echo "ends-mismatch: the runs at $$corner failed"; \
+		for sample in $$(seq 1 $(ENDS_SAMPLES)); do \
+			log=$(BUILD)/signoff/ends_$$corner/spec/ends/$${corner}_sample_$$sample/command.log; \
+			echo "sample $$sample: $$(grep -hE '^(iref_pin_ua|dark_code|full_scale_code) = ' $$log | tr '\n' ' ')"; \
+		done; \
+	done; } 2>&1 | tee $(RECORDS)/ends-mismatch.txt
+	@runs=$$((3 * $(ENDS_SAMPLES))); \
+		good=$$(awk '/^sample/ { dark = ""; full = ""; \
+			for (i = 1; i < NF; i++) { if ($$i == "dark_code") dark = $$(i + 2); if ($$i == "full_scale_code") full = $$(i + 2) } \
+			if (dark != "" && full != "" && dark >= 1 && full <= 254) count++ } END { print count + 0 }' $(RECORDS)/ends-mismatch.txt); \
+		if [ "$$good" -eq "$$runs" ]; then verdict="ends-mismatch: every sample codes dark 1 or more and 4 Iref 254 or less"; \
+		else verdict="ends-mismatch: FAIL, $$good of $$runs samples code dark 1 or more and 4 Iref 254 or less"; fi; \
+		echo "$$verdict" | tee -a $(RECORDS)/ends-mismatch.txt; [ "$$good" -eq "$$runs" ]
 
 # Every corner, then 20 mismatch samples at ff; fails after the record if a step is wrong
 DRIVERS_FIGURES := steps_checked|wrong_steps|level_errors|parity_overlap_v|parity_gap_ns|d_ns|idd_avg_ua

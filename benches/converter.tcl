@@ -1,10 +1,11 @@
 # tafslope converter bench: DC levels over parallel ngspice runs
 #
 # tclsh benches/converter.tcl COUNT FIRST STEP ?-ends? ?-vddd OFFSET,...? ?-model?
-# Converts COUNT photocurrents of FIRST + STEP*k LSB (1 LSB = Iref/64) on the
-# whole converter and prints each code and, for three levels or more, the code
-# error after an endpoint fit. -ends also converts a dark input and 4 Iref,
-# outside the fit. -vddd converts the same levels again with VDDD moved by
+# Converts COUNT photocurrents of FIRST + STEP*k LSB (1 LSB = Iref/64, with
+# Iref the IREF pin current of the same run) on the whole converter and prints
+# each code and, for three levels or more, the code error after an endpoint
+# fit. -ends also converts a dark input and 4 Iref, outside the fit, and COUNT
+# may then be 0. -vddd converts the same levels again with VDDD moved by
 # each offset in volts from VDDA, and prints the largest code shift. -model
 # also runs the block benches at the same corner, converts the same levels on
 # the real-number model with their parameters, and prints the largest
@@ -47,8 +48,8 @@ foreach value [list $count $first $step] {
         fail "not a number: $value"
     }
 }
-if {![string is integer -strict $count] || $count < 1} {
-    fail "COUNT must be a whole number of at least 1, not $count"
+if {![string is integer -strict $count] || $count < 0} {
+    fail "COUNT must be a whole number, not $count"
 }
 set ends 0
 set model 0
@@ -79,6 +80,9 @@ while {[llength $options] > 0} {
             fail "unknown option $option; $usage"
         }
     }
+}
+if {$count == 0 && !$ends} {
+    fail "COUNT 0 converts nothing without -ends"
 }
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} {
@@ -121,10 +125,14 @@ set sequence [read_text [file join $root benches sequence.spice]]
 
 # Readout: stop after the last DONE, then take each code 50 ns after its DONE edge
 set readout_head {.control
-save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done) v(index)
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done) v(index) i(viref)
 stop when v(index) > @LAST@
 tran 5n $&tstop 0 $&max_step
-let half = vdd/2}
+let half = vdd/2
+let t_end = time[length(time) - 1]
+meas tran iref_pin avg i(viref) from=$&t0 to=$&t_end
+let iref_pin_ua = iref_pin * 1e6
+echo iref_pin_ua = $&iref_pin_ua}
 set readout_level {
 let t_done = -1
 meas tran t_done when v(done)=$&half rise=@RISE@ td=$&t0
@@ -180,15 +188,16 @@ foreach entry $plan {
     set folder [file join $env(SIGNOFF_DIR) group[llength $groups]]
     file mkdir $folder
 
-    # Photocurrent of each level, chosen by the count of finished conversions
+    # Photocurrent of each level in units of the IREF pin current, chosen by
+    # the count of finished conversions
     set group_levels {}
     foreach conversion $conversions {
         lappend group_levels [lindex $conversion 1]
     }
-    set choice "[expr {0.5e-6 * [lindex $group_levels end] / 64}]"
+    set choice "[expr {[lindex $group_levels end] / 64.0}]"
     for {set index [expr {[llength $group_levels] - 2}]} {$index >= 0} {incr index -1} {
-        set current [expr {0.5e-6 * [lindex $group_levels $index] / 64}]
-        set choice "v(index) < [expr {$index + 0.5}] ? $current : $choice"
+        set ratio [expr {[lindex $group_levels $index] / 64.0}]
+        set choice "v(index) < [expr {$index + 0.5}] ? $ratio : $choice"
     }
     set tstop [expr {$t0 + [llength $group_levels] * $longest}]
 
@@ -203,7 +212,7 @@ foreach entry $plan {
     puts $deck ".csparam t0={t0}\n.csparam vdd={vdd}"
     puts $deck ".csparam tstop=$tstop\n.csparam max_step=$max_step"
     puts $deck "cpd pdin 0 5p\nrpd pdin 0 1g"
-    puts $deck "biph pdin 0 i = $choice"
+    puts $deck "biph pdin 0 i = i(viref) * ($choice)"
     puts $deck "vpd pd_src 0 0\nrpd_in pd_src pd 1k\ncpd_in pd 0 20f"
     puts $deck $sequence
     puts $deck [string map [list @LAST@ [expr {[llength $group_levels] - 0.5}]] $readout_head]
@@ -226,8 +235,9 @@ if {[catch {runs::all $folders $parallel converter} message]} {
     fail $message
 }
 
-# Gather the codes of each group in order
+# Gather the codes and the IREF pin current of each group in order
 set codes [dict create]
+set iref_pins {}
 foreach group $groups {
     lassign $group folder offset conversions
     set log [file join $folder run.log]
@@ -251,10 +261,18 @@ foreach group $groups {
         }
         dict lappend codes [list $role $offset] $code
     }
+    if {![regexp -line {^iref_pin_ua = (\S+)$} $text -> iref_pin] || ![string is double -strict $iref_pin]} {
+        fail "[file tail $folder]: no IREF pin current in the log"
+    }
+    lappend iref_pins $iref_pin
 }
+puts [format "iref_pin_ua = %.5f" [lindex $iref_pins 0]]
 
 # Print the fitted levels and their endpoint-fit error
-set fitted [dict get $codes [list fit 0]]
+set fitted {}
+if {$count > 0} {
+    set fitted [dict get $codes [list fit 0]]
+}
 set index 0
 foreach level $levels code $fitted {
     puts "level_$index = $level"
