@@ -85,7 +85,7 @@ ends-mismatch: rtl layout
 	{ for corner in $(CORNERS); do \
 		echo "ends-mismatch: $$corner, $(ENDS_SAMPLES) mismatch samples"; \
 		$(SIGNOFF) sim $(CONFIG) ends --corner $$corner --samples $(ENDS_SAMPLES) -j $$(getconf _NPROCESSORS_ONLN) \
-			--out $(BUILD)/signoff/ends_$$corner > $(BUILD)/ends_$$corner.log 2>&1 || echo "ends-mismatch: the runs at $$corner failed"; \
+			--out $(BUILD)/signoff/ends_$$corner > $(BUILD)/ends_$$corner.log 2>&1 || echo "ends-mismatch: signoff sim ended non-zero at $$corner, on a missed row or a failed run"; \
 		for sample in $$(seq 1 $(ENDS_SAMPLES)); do \
 			log=$(BUILD)/signoff/ends_$$corner/spec/ends/$${corner}_sample_$$sample/command.log; \
 			echo "sample $$sample: $$(grep -hE '^(iref_pin_ua|dark_code|full_scale_code) = ' $$log | tr '\n' ' ')"; \
@@ -155,7 +155,7 @@ crossings: rtl layout
 		done; \
 	done 2>&1 | tee $(RECORDS)/crossings.txt
 
-# The real-number model from 0 to 4.1 Iref in steps of 1/16 LSB, and its linearity
+# The real-number model from 0 to 4.8 Iref in steps of 1/16 LSB, and its linearity
 PARAMS ?= tests/cases/model/typical.params
 STEP ?= 0.0625
 model-sweep:

@@ -16,17 +16,19 @@ xbias_bottom3 bias_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 
 xbias_bottom4 bias_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 xbias_bottom5 bias_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 
-* sink the minimum bias from the photodiode node
+* sink the minimum bias from the photodiode node, six units
 xfloor_top1 PDIN ibias floor_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xfloor_top2 PDIN ibias floor_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xfloor_top3 PDIN ibias floor_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xfloor_top4 PDIN ibias floor_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xfloor_top5 PDIN ibias floor_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xfloor_top6 PDIN ibias floor_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xfloor_bottom1 floor_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 xfloor_bottom2 floor_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 xfloor_bottom3 floor_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 xfloor_bottom4 floor_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 xfloor_bottom5 floor_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+xfloor_bottom6 floor_tap ibias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 
 * cascode the photodiode node, M1 in five units
 xinput1 mirror gate PDIN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate, the regulator output pole stays far out
@@ -59,21 +61,32 @@ xfeed1 regulator feed VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 a
 xfeed2 regulator feed VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches the diode
 xfeed3 regulator feed VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches the diode
 
-* mirror the input current, cascoded like the copy
+* mirror the input current, six unit fingers, cascoded like the copy
 * A replica of the steering cascode under the diode cascode holds its drain near
 * the copy node, so both mirror devices see the same drain voltage.
-xdiode_switch diode_source pd VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 10 mV at 2.5 uA, L=0.5 against leakage
-xdiode diode mirror diode_source VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Vsg 0.45 V at ff leaves room for both cascodes
+xdiode_switch diode_source pd VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 10 mV at 2.6 uA, L=0.5 against leakage
+xdiode1 diode mirror diode_source VDDA sky130_fd_pr__pfet_01v8_lvt w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88 $ Vsg 0.45 V at ff leaves room for both cascodes
+xdiode2 diode mirror diode_source VDDA sky130_fd_pr__pfet_01v8_lvt w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88 $ unit finger
+xdiode3 diode mirror diode_source VDDA sky130_fd_pr__pfet_01v8_lvt w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88 $ unit finger
+xdiode4 diode mirror diode_source VDDA sky130_fd_pr__pfet_01v8_lvt w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88 $ unit finger
+xdiode5 diode mirror diode_source VDDA sky130_fd_pr__pfet_01v8_lvt w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88 $ unit finger
+xdiode6 diode mirror diode_source VDDA sky130_fd_pr__pfet_01v8_lvt w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88 $ unit finger
 xdiode_cascode diode_level feed diode VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 16, weak inversion
-xdiode_steer mirror vcas_c diode_level VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ steering cascode scaled by 1.25 for the bias
+xdiode_steer mirror vcas_c diode_level VDDA sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ steering cascode scaled by 1.9, which holds the diode drain on the copy node over most of the range
 
-* copy it to the core
-xcopy_switch copy_source pd VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches the diode switch
-xcopy copy mirror copy_source VDDA sky130_fd_pr__pfet_01v8_lvt w=9.375 l=8 ad=2.72 as=2.72 pd=19.33 ps=19.33 $ 15/16 of the diode, so 4 Iref codes below 255
-xcopy_cascode icopy feed copy VDDA sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ the diode cascode scaled like the copy
+* copy 5/6 of it to the core
+xcopy_switch copy_source pd VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the diode switch scaled like the copy, so both drop the same
+xcopy1 copy mirror copy_source VDDA sky130_fd_pr__pfet_01v8_lvt w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88 $ five of the diode's six fingers leave the code gain room for mismatch
+xcopy2 copy mirror copy_source VDDA sky130_fd_pr__pfet_01v8_lvt w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88 $ unit finger
+xcopy3 copy mirror copy_source VDDA sky130_fd_pr__pfet_01v8_lvt w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88 $ unit finger
+xcopy4 copy mirror copy_source VDDA sky130_fd_pr__pfet_01v8_lvt w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88 $ unit finger
+xcopy5 copy mirror copy_source VDDA sky130_fd_pr__pfet_01v8_lvt w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88 $ unit finger
+xcopy_cascode icopy feed copy VDDA sky130_fd_pr__pfet_01v8_lvt w=6.65 l=0.5 ad=1.93 as=1.93 pd=13.88 ps=13.88 $ the diode cascode scaled like the copy
 
-* remove the bias at the copy node
-* The core's pedestal segment feeds this node too, so it never empties with no light.
+* remove the copied bias at the copy node, five units
+* Five sixths of the six floor units reach the copy node, so five units remove
+* exactly that, and the core's pedestal segment alone keeps the node filled
+* with no light.
 xremove_top1 icopy ibias remove_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xremove_top2 icopy ibias remove_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xremove_top3 icopy ibias remove_tap VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit

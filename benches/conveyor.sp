@@ -26,10 +26,13 @@ Xconveyor vdda 0 pdin icopy vcas_c ib_conv pd pdb tafslope_conveyor
 
 * load the copy like the core does
 * The steering cascode feeds 3 pF held near 0.3 V, and the dump cascode and the C2 dummy stay off.
+* The pedestal segment feeds the copy node at all times, so with no light the
+* node stays filled as in the macro.
 XSTEER top vcas_c icopy vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDUMP 0 vdda icopy vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XTWIN 0 vdda icopy vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_icopy icopy 0 20f $ wire load estimate, as in the top level
+Ipedestal vdda icopy 0.125u $ the core's pedestal segment
 Cwire_vcas vcas_c 0 20f $ wire load estimate to the drivers
 XCAP top 0 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 Rhold top hold 10k

@@ -2,7 +2,7 @@
 #
 # tclsh benches/model.tcl
 # Runs the block benches at signoff's corner, writes their parameters for the
-# real-number model, then sweeps the model from 0 to 4.1 Iref in steps of
+# real-number model, then sweeps the model from 0 to 4.8 Iref in steps of
 # 1/64 LSB and prints its DNL, INL, missing codes and longest conversion.
 
 set root [file normalize [file join [file dirname [info script]] ..]]

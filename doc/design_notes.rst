@@ -373,11 +373,16 @@ Copy linearity under mismatch
    so the mirror stays at W 10, L 8 (0.11 to 0.48 % with the 15/16 copy). The
    item stays in ``signoff/pending`` with these figures.
 
-Phase margin of the conveyor after the switch changes
+Phase margin read low in the conveyor deck
    After the conveyor's off-switches went to L = 0.5 and its source switches
    to W 12, L 0.5, the worst phase margin in the conveyor bench fell from 102
-   to 49.2 degrees (ss, zero input, CI run of this cut). It is still above the
-   45 degree limit, and the drop has not yet been traced to one device.
+   to 49.2 degrees (ss, zero input). The drop came from the deck, which left
+   the core's pedestal segment off the copy node. With no light the 15/16
+   copy of the floor bias, smaller than the removal, emptied that node
+   (0.11 V at ss), which the macro never does. With 0.125 uA fed into the
+   copy node as the pedestal does, the same conveyor read 102.7, 102.6 and
+   103.7 degrees at tt, ss and ff (``signoff sim`` of the conveyor bench).
+   The deck now feeds the pedestal's current into the copy node.
 
 Integration
 -----------
@@ -416,6 +421,49 @@ Top of the input range above code 255
    already coded 250.5 LSB as 255. The conveyor's copy is 15/16 of its diode,
    which gives a code gain of 0.9375. The same runs coded 4 Iref 246, 251 and
    242 at tt, ss and ff, and code 255 is reached near 4.1 Iref.
+
+Top of the input range clipped under mismatch
+   With the 15/16 copy, 4 Iref coded 246, 251 and 242 at tt, ss and ff on
+   the nominal devices, but the conversion gain has no trim. The ``ends``
+   bench (dark input and 4 Iref, extracted core) coded 4 Iref 255 in samples
+   1 and 8 of eight at ss, and ``make ends-mismatch`` coded it 255 in one of
+   20 samples at tt and two of 20 at ss. DC runs of the gain chain (bias,
+   reference mirror, conveyor and core at 2 uA, 30 mismatch samples a
+   corner, scratch decks outside the project) put the spread of the 4 Iref
+   code at 6.7 codes rms at ss. By the kit's mismatch coefficients and the
+   devices' gm/I at ss, the unit against its master (four 0.8/8 segments
+   each) gives about 1.6 % rms of gain, the copy mirror 1.2 % and the NMOS
+   mirror 0.9 %. Larger devices are bounded by the wake, because the IREF
+   node slews at 0.5 uA from power-down, and by headroom at ss, where
+   ``vbp`` sits at 0.40 V. With a 4/5 copy, doubling the copy pair's area
+   took the spread only from 5.8 to 5.4 codes in the same DC runs, so the
+   fix is headroom.
+
+   A 7/8 copy with the removal unchanged leaves the copied floor 62.5 nA
+   short of the removal, which the 125 nA pedestal has to make up, and in
+   one of the 30 ff samples of the DC runs the copy node emptied with no
+   light. The floor is now six 0.1 uA units (0.6 uA), the copy is five of six
+   equal fingers of the diode, and the five removal units take out exactly
+   the copied floor, so the pedestal alone sets the dark offset, whatever
+   the copy ratio. K stays 8. The DC runs predicted dark codes of 9.0, 10.1 and
+   8.3 and 4 Iref codes of 224, 228 and 222 at tt, ss and ff, with about five
+   standard deviations of margin at each end. ``make ends-mismatch`` on the
+   final circuit (20 samples a corner, extracted core) coded the dark input
+   6 to 12, 8 to 13 and 5 to 12 and 4 Iref 212 to 230, 214 to 237 and 210 to
+   227 at tt, ss and ff.
+
+   The first cut of the 5/6 copy kept the copy's source switch at the
+   diode's width and the diode's steering replica at W 11.6, and the copy
+   bench read a copy error of 0.069 % on the nominal devices at tt, against
+   0.030 % for the 15/16 copy. The copy's switch carried 5/6 of the diode's
+   current through the same width, so the two mirror sources sat apart by a
+   drop that grows with the current, and the replica held the diode's drain
+   on the copy node only near full scale. The copy's switch is now 5/6 of the
+   diode's (W 10), and the replica is W 15, which tracks the copy node over
+   most of the range (W 10, 11.6, 13, 15 and 18 gave 0.063, 0.044, 0.029,
+   0.011 and 0.013 %). The copy error is now 0.011, 0.006 and 0.014 % at tt,
+   ss and ff on the nominal devices, and 0.23 to 0.52 % in three mismatch
+   samples at tt.
 
 Gain of the unit against IREF over corners
    The first CI run gave a code gain of +1.9 % at ss and -2.6 % at ff in

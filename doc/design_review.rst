@@ -4,11 +4,12 @@ Design review
 The plan was reviewed twice by reading and arithmetic before any circuit was
 drawn (rows 1 to 16, then rows 17 to 19), and row 20 was found by simulating
 the first blocks. Rows 21 to 26 come from a review of the first cut, whose
-benches were rerun unchanged, and row 27 from the first extraction of the
-drawn core. The table keeps each finding that held: the failing case,
-its severity, what was done, and the test or run that covers it. Rows whose
-cover belongs to a part that is not built yet point at the entry in
-``signoff/pending`` that keeps them open.
+benches were rerun unchanged, row 27 from the first extraction of the drawn
+core, and rows 28 and 29 from runs of the built converter. The table keeps
+each finding that held: the failing case, its severity, what was done, and
+the test or run that covers it. Rows whose cover belongs to a part that is
+not built yet point at the entry in ``signoff/pending`` that keeps them
+open.
 
 .. list-table::
    :header-rows: 1
@@ -256,3 +257,16 @@ cover belongs to a part that is not built yet point at the entry in
        while the other one charges.
      - Grounded shields between the C1 and C2 wiring, which leave 0.10 fF.
      - ``core_residue_gain`` row; residue rows on the extracted core
+   * - 28
+     - serious
+     - Under mismatch at ss, 4 Iref coded 255 in two of eight samples,
+       because the untrimmed gain spreads about 2.5 % rms.
+     - Copy at 5/6, removal matched to the copied floor.
+     - ``full_scale_code_mismatch`` and ``dark_code_mismatch`` rows;
+       ``make ends-mismatch``
+   * - 29
+     - minor
+     - The conveyor deck left the pedestal off the copy node, so with no light
+       that node emptied and the phase margin read 49.2 degrees at ss.
+     - The deck feeds the pedestal's current into the copy node.
+     - ``conveyor_phase_margin`` row

@@ -35,10 +35,10 @@ module tafslope_sweep_tb;
         real    input_lsb, first_lsb, step_lsb, last_lsb;
         bit     finished;
 
-        // Levels, 0 to 4.1 Iref in steps of 1/16 LSB unless given
+        // Levels, 0 to 4.8 Iref in steps of 1/16 LSB unless given, so that code 255 lies inside at every corner
         if (!$value$plusargs("first_lsb=%f", first_lsb)) first_lsb = 0.0;
         if (!$value$plusargs("step_lsb=%f", step_lsb))   step_lsb  = 1.0 / 16.0;
-        if (!$value$plusargs("last_lsb=%f", last_lsb))   last_lsb  = 4.1 * 64.0;
+        if (!$value$plusargs("last_lsb=%f", last_lsb))   last_lsb  = 4.8 * 64.0;
         if (step_lsb <= 0.0 || last_lsb < first_lsb) $fatal(1, "sweep: the step must be positive and the last level above the first");
 
         if (!$value$plusargs("out=%s", path)) $fatal(1, "sweep: no +out=FILE");

@@ -1,8 +1,8 @@
 // tafslope conversion control
 
 // K takes the pedestal (16 LSB) and the constant delays out of the code, so
-// that a dark input codes a few LSB above 0 at every corner. The copy's 15/16
-// gain then keeps 4 Iref below 255.
+// that a dark input codes a few LSB above 0 at every corner. The copy's 5/6
+// gain then keeps 4 Iref below 255 under mismatch.
 module tafslope_ctrl #(
     parameter int K = 8
 ) (

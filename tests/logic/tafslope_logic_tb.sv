@@ -226,9 +226,9 @@ module tafslope_logic_tb;
 
         // Above full scale: the clamp, then the MSB time-out
         $display("logic: overrange");
-        convert(4.3, result, cycles);
-        check_code("4.3 Iref, clamped", 4.3, result);
-        check("4.3 Iref codes 255", result == 255);
+        convert(4.8, result, cycles);
+        check_code("4.8 Iref, clamped", 4.8, result);
+        check("4.8 Iref codes 255", result == 255);
         convert(6.0, result, cycles);
         check("6 Iref times out with 255", result == 255);
         check("6 Iref within 60 cycles", cycles <= 60);
