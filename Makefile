@@ -10,7 +10,7 @@ TYPICAL  := tt_1v80_27c
 LAYOUT   := $(BUILD)/layout/tafslope_core.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch ends-mismatch drivers-sequence solver-check convert16-schematic crossings model-sweep logic flow datasheet-plots clean
+.PHONY: all rtl layout layout-png test unit-test signoff demo extremes dark-mismatch ends-mismatch drivers-sequence solver-check convert16-schematic crossings model-sweep logic flow datasheet-plots reference-deck clean
 
 all: rtl layout
 
@@ -176,6 +176,18 @@ datasheet-plots:
 		"tt 1.8 V 27 C" $(MODEL_RUNS)/tt_1v80_27c/sweep/sweep.txt \
 		"ss 1.62 V -20 C" $(MODEL_RUNS)/ss_1v62_m20c/sweep/sweep.txt \
 		"ff 1.98 V 85 C" $(MODEL_RUNS)/ff_1v98_85c/sweep/sweep.txt
+
+# The reference deck of the CI cost: the residue deck and the schematic blocks of
+# one commit, copied into tests/cases/reference, which is never written again
+REFERENCE_COMMIT := f369d4c
+REFERENCE_FILES := benches/residue.sp analog/tafslope_core.spice analog/tafslope_refmirror.spice \
+	analog/tafslope_comparator.spice analog/tafslope_drivers.spice analog/tafslope_bias.spice
+reference-deck:
+	mkdir -p $(BUILD)
+	for file in $(REFERENCE_FILES); do \
+		git show $(REFERENCE_COMMIT):$$file > $(BUILD)/reference.copy || exit 1; \
+		sed 's#^\.include \.\./analog/#.include #' $(BUILD)/reference.copy > tests/cases/reference/$$(basename $$file); \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -580,6 +580,21 @@ CI over its CPU budget
    trip-b cascade is the parity flip-flop's interlock and the stage
    latches, which the notes above require.
 
+   ``.ci/run`` now counts its cost in runs of a frozen reference deck (the
+   residue deck and schematic blocks of commit f369d4c, one mismatch sample
+   at tt, in ``tests/cases/reference``), timed beside the macro's sign-off
+   run, against a budget of 100. The reference deck took 39 CPU-seconds a
+   run alone on this machine and 50 with eight copies side by side. The
+   residue rows alone run 63 residue decks, so they take about two thirds of
+   the budget, and a whole-converter conversion (about 45 CPU-seconds at tt
+   on its own) costs about as much as one reference run. Two solver settings
+   were tried on a convert8 group of five conversions at tt (225 CPU-seconds
+   as it stands): ``set xtrtol=7`` took 147 CPU-seconds but moved two of the
+   five codes by one (14 to 13 at 5.5 LSB, 102 to 101 at 110.5 LSB), so the
+   XSPICE trtol of 1 stays; logic bridges with 1 ns edges in place of
+   100 ps kept the five codes and took 220 CPU-seconds, too little to be
+   worth the slower edges.
+
 Benches
 -------
 
