@@ -593,7 +593,9 @@ CI over its CPU budget
    five codes by one (14 to 13 at 5.5 LSB, 102 to 101 at 110.5 LSB), so the
    XSPICE trtol of 1 stays; logic bridges with 1 ns edges in place of
    100 ps kept the five codes and took 220 CPU-seconds, too little to be
-   worth the slower edges.
+   worth the slower edges. The clean-clone CI run of commit 6825877 took
+   133.7 CPU-minutes and timed the reference deck at 43.4 CPU-seconds a run,
+   so it cost 184.9 runs, and the budget stays in ``signoff/pending``.
 
 Benches
 -------

@@ -248,7 +248,8 @@ open.
        resistance, and the drivers have fewer gates in each cascade. The last
        clean-clone runs took 199.1 and 171.8 CPU-minutes with the model, the
        flow and three planted faults.
-     - The CPU time printed by ``.ci/run``
+     - The cost that ``.ci/run`` prints in runs of its reference deck, over
+       its budget of 100 and listed as ``ci-cost`` in ``signoff/pending``
    * - 27
      - serious
      - Found on the first extraction of the drawn core: 12.3 fF between the C1
