@@ -83,7 +83,7 @@ Figures from block benches and records run outside CI, each on the schematic of 
 | Figure | Result | Bench or record |
 |---|---|---|
 | Stage sequence, 64 steps of a conversion | no step out of order at every corner and in 20 samples at ff | drivers (`make drivers-sequence`, doc/records) |
-| Codes at a 10 ns and a 5 ns maximum step | 43 and 194 both times for 40.5 and 200.5 LSB (extracted core) | `make solver-check`, doc/records |
+| Codes at a 10 ns and a 5 ns maximum step | 43 and 177 both times for 40.5 and 200.5 LSB (extracted core) | `make solver-check`, doc/records |
 | Dark and 4 Iref inputs under mismatch | dark 6 to 12 (tt), 8 to 13 (ss), 5 to 12 (ff); 4 Iref 212 to 230 (tt), 214 to 237 (ss), 210 to 227 (ff); 20 samples at each corner (extracted core) | `make ends-mismatch`, doc/records |
 | Dark and x = 6 inputs | dark 5 to 7 (tt, ss), 3 (ff); x = 6 codes 255 at every corner (extracted core, made before the drivers, the comparator and the conveyor's copy last changed) | `make extremes`, doc/records |
 | Dark input under mismatch | codes 4 to 9 over 10 samples at tt (extracted core, made before the drivers, the comparator and the conveyor's copy last changed) | `make dark-mismatch`, doc/records |
